@@ -1,0 +1,81 @@
+#!/usr/bin/env python3
+"""Writes the synthetic waveforms that test tools/measure.py into tests/cases/ (generated: not committed).
+
+Each case is an ngspice-format binary raw file (the format that `write` in an ngspice deck gives) of two
+high-side switch currents at 14 MHz, with a known forward and reverse charge per cycle:
+- known_reverse.raw: each conduction is a half sine of 55 mA peak over 17 ns (Qf = 2*Ipk*T/pi), followed by a
+  reverse half sine of 10 mA peak over 1.5 ns (late turn-off), on a jittered, non-uniform time step;
+- swapped_edge.raw: the same lobes in the other order (reverse first: an early turn-on against VOUT);
+- sign_flip.raw: known_reverse with the current of switch A measured the other way round;
+- truncated.raw: known_reverse cut off in the middle of its binary data.
+The expected figures are written beside them in expected.txt.
+"""
+
+import math
+import pathlib
+import sys
+
+import numpy as np
+
+FC = 14e6
+IPK, TF = 55e-3, 17e-9          # forward lobe
+IRV, TR = 10e-3, 1.5e-9         # reverse lobe
+CYCLES = 12
+QF = 2 * IPK * TF / math.pi
+QR = 2 * IRV * TR / math.pi
+
+
+def write_raw(path, vectors, title="synthetic"):
+    """An ngspice binary raw file: ASCII header, then each point as float64 of every vector."""
+    names = list(vectors)
+    n = len(vectors[names[0]])
+    head = [f"Title: {title}", "Date: fixed", "Command: ngspice-45 (tests/gen_cases.py)", "Plotname: Transient Analysis", "Flags: real",
+            f"No. Variables: {len(names)}", f"No. Points: {n}", "Variables:"]
+    head += [f"\t{k}\t{name}\t{'time' if name == 'time' else 'current'}" for k, name in enumerate(names)]
+    head.append("Binary:")
+    data = np.column_stack([np.asarray(vectors[name], dtype="<f8") for name in names])
+    path.write_bytes(("\n".join(head) + "\n").encode() + data.tobytes())
+
+
+def lobe(t, start, width, peak):
+    inside = (t >= start) & (t <= start + width)
+    return np.where(inside, peak * np.sin(math.pi * np.clip((t - start) / width, 0, 1)), 0.0)
+
+
+def currents(t, reverse_first=False):
+    period = 1 / FC
+    ia, ib = np.zeros_like(t), np.zeros_like(t)
+    for k in range(CYCLES):
+        for current, offset in ((ia, 0.1 * period), (ib, 0.6 * period)):
+            start = k * period + offset
+            if reverse_first:
+                current += lobe(t, start, TR, -IRV) + lobe(t, start + TR, TF, IPK)
+            else:
+                current += lobe(t, start, TF, IPK) + lobe(t, start + TF, TR, -IRV)
+    return ia, ib
+
+
+def time_axis(seed=1):
+    """A non-uniform time step of 20-120 ps, fixed seed, with every lobe's edges inside samples."""
+    draw = np.random.default_rng(seed)
+    steps = draw.uniform(20e-12, 120e-12, size=int(CYCLES / FC / 60e-12) + 10)
+    t = np.concatenate(([0.0], np.cumsum(steps)))
+    return t[t <= CYCLES / FC]
+
+
+def main(folder):
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    t = time_axis()
+    ia, ib = currents(t)
+    write_raw(folder / "known_reverse.raw", {"time": t, "isw_a": ia, "isw_b": ib})
+    sa, sb = currents(t, reverse_first=True)
+    write_raw(folder / "swapped_edge.raw", {"time": t, "isw_a": sa, "isw_b": sb})
+    write_raw(folder / "sign_flip.raw", {"time": t, "isw_a": -ia, "isw_b": ib})
+    whole = (folder / "known_reverse.raw").read_bytes()
+    (folder / "truncated.raw").write_bytes(whole[: len(whole) * 2 // 3])
+    (folder / "expected.txt").write_text(f"qf = {QF:.9e}\nqr = {QR:.9e}\nrev_pct = {100 * QR / QF:.9e}\n")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else pathlib.Path(__file__).parent / "cases")

@@ -1,0 +1,71 @@
+"""Tests of tools/measure.py on the synthetic waveforms that tests/gen_cases.py writes into tests/cases/."""
+
+import pathlib
+import subprocess
+import sys
+
+import pytest
+
+HERE = pathlib.Path(__file__).parent
+sys.path.insert(0, str(HERE.parent / "tools"))
+sys.path.insert(0, str(HERE))
+
+import gen_cases  # noqa: E402
+import measure  # noqa: E402
+
+CASES = HERE / "cases"
+
+
+@pytest.fixture(scope="module", autouse=True)
+def cases():
+    gen_cases.main(CASES)
+
+
+def charges(name):
+    w = measure.Waves(CASES / name)
+    ia, ib = w["isw_a"], w["isw_b"]
+    return measure.cycle_charges(w.t, ia, ib) + measure.cycle_charges(w.t, ib, ia)
+
+
+def test_known_reverse_charge_within_one_percent():
+    cycles = charges("known_reverse.raw")
+    assert len(cycles) >= 2 * (gen_cases.CYCLES - 2)
+    for _, _, qf, qr in cycles:
+        assert qf == pytest.approx(gen_cases.QF, rel=0.01)
+        assert qr == pytest.approx(gen_cases.QR, rel=0.01)
+    assert measure.reverse_pct(cycles) == pytest.approx(100 * gen_cases.QR / gen_cases.QF, rel=0.01)
+
+
+def test_swapped_edge_counts_reverse_before_forward():
+    # Reverse current at turn-on (before the forward lobe) counts as much as after it.
+    cycles = charges("swapped_edge.raw")
+    assert measure.reverse_pct(cycles) == pytest.approx(100 * gen_cases.QR / gen_cases.QF, rel=0.01)
+
+
+def test_sign_flip_is_refused():
+    with pytest.raises(measure.MeasureError, match="more reverse than forward"):
+        measure.reverse_pct(charges("sign_flip.raw"))
+
+
+def test_truncated_raw_is_refused_with_clear_error():
+    with pytest.raises(measure.MeasureError, match="not a complete ngspice raw file"):
+        measure.Waves(CASES / "truncated.raw")
+    done = subprocess.run([sys.executable, str(HERE.parent / "tools" / "measure.py"), "eff", str(CASES / "truncated.raw"),
+                           "--fc", "14e6"], capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "not a complete ngspice raw file" in done.stderr
+    assert " = " not in done.stdout
+
+
+def test_missing_vector_names_what_exists():
+    w = measure.Waves(CASES / "known_reverse.raw")
+    with pytest.raises(measure.MeasureError, match="no vector 'vload'.*isw_a"):
+        w["vload"]
+
+
+def test_settling_of_a_code_sequence():
+    # 15 at reset, steps down to 7, then dithers 7/8: settled from the first 8 within +-1 of the final 7 or 8.
+    seq = [15, 14, 13, 12, 11, 10, 9, 8, 7, 8, 7, 8, 7, 7, 8, 7, 8, 7, 8, 7, 7, 8, 7, 8]
+    index, final = measure.settling(seq)
+    assert final in (7, 8)
+    assert index == seq.index(9 if final == 8 else 8)
