@@ -13,7 +13,7 @@
 * (1) MXA/MXB tie the well to ac_x while the switch is on (gate = the switch gate, so the well
 *     always follows the switch's own source; off with the switch, no comparator in the path),
 * (2) the driver takes the bulk of its turn-off charge from vout, not from w,
-* (3) 20 pF MIM from each well to vout (10 000 um2, over the switch) for the rest.
+* (3) 4 pF MIM from each well to vout for the rest (20 pF first: the selector could not slew it with AC).
 *
 * Junction areas: 0.29 um of diffusion per finger side: ad = as = 0.29*W, pd = ps = 2*W + 0.58*nf.
 
@@ -34,9 +34,9 @@ vsb sb vout 0
 * switch (gate = w) would see Vsg up to |Vtp| while ac_x rises to 5 V and leak tens of mA (measured: a 30 mA
 * floor of the current limit at 5.0 V). XS1 is gated instead by vsel = vout - Vsg(XSD), a threshold below vout:
 * it conducts from ac_x ~ vout on, so w follows ac_x within ~0.1 V and the off switch sees Vsg ~ 0.
-XS1A ac1 vsel wa wa sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 ad=29 as=29 pd=201 ps=201  $ 50x the diode's W/L: ~0.3 mA at ac_x = vout
+XS1A ac1 vsel wa wa sky130_fd_pr__pfet_g5v0d10v5 w=1000 l=0.5 nf=10 ad=290 as=290 pd=2006 ps=2006  $ the well follows AC rising at ~1 V/ns: ~30 mA into well cap + gate pull-up
 XS2A vout ac1 wa wa sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=14.5 as=14.5 pd=101 ps=101
-XS1B ac2 vsel wb wb sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 ad=29 as=29 pd=201 ps=201
+XS1B ac2 vsel wb wb sky130_fd_pr__pfet_g5v0d10v5 w=1000 l=0.5 nf=10 ad=290 as=290 pd=2006 ps=2006
 XS2B vout ac2 wb wb sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=14.5 as=14.5 pd=101 ps=101
 * vsel: one PMOS diode below vout at ~3 uA, shared by both selectors; 4 pF to vout holds it against the
 * selectors' gate coupling from the AC swings (Cgd ~0.2 pF each).
@@ -49,8 +49,8 @@ XMXA ac1 ga wa wa sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 nf=2 ad=58 as=58 pd=4
 XMXB ac2 gb wb wb sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 nf=2 ad=58 as=58 pd=401 ps=401
 
 * ---- well decap to vout ----
-XCWA wa vout sky130_fd_pr__cap_mim_m3_1 w=100 l=100            $ 20 pF, 10 000 um2
-XCWB wb vout sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+XCWA wa vout sky130_fd_pr__cap_mim_m3_1 w=45 l=45              $ 4 pF (2000 um2): small enough for XS1 to slew it with AC, large against the driver's static draw
+XCWB wb vout sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 
 * ---- passive tie: carries the whole rectified current (55 mA peaks) from the well to vout ----
 XMTA vout tga wa wa sky130_fd_pr__pfet_g5v0d10v5 w=2000 l=0.5 nf=20 ad=580 as=580 pd=4012 ps=4012  $ ~3 ohm at Vsg 2.7 V

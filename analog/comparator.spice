@@ -17,6 +17,11 @@
 * read by a PMOS common-source second stage MG2 (trip ~vout-1.2, mid-window) instead of a logic inverter at
 * 1.6 V: z swings ~0.5 V per decision instead of ~1 V, on ~12 fF (switch MLS, MCH, MC7, MPRC narrowed).
 * Pass 2 (tt 3.3 V): turn-on lag 5.2 -> ~3.0 ns; remaining limit = net current at z (~10 uA, R1 degeneration).
+* Pass 3: cmp fell on a 15 uA sink through ~25 fF (~3 ns) and the reset went through 6 gates. Now MG2 4 um at 30 uA
+* (trip z ~vout-1.3, cmp falls ~2x faster, less C on z) and a NAND latch fed by active-low set/reset (turn-off:
+* cmp-zb-rb-qb-drv, 4 gates instead of 6). Turn-off delay at 10 mV/ns 6.8 -> ~4.7 ns, equal at codes 0/8/15.
+* OPEN: z still swings ~0.8 V (floor MCLO ~vout-2.1 V at 30 uA excess) on ~1 uA/ns at 10 mV/ns; 1-2 ns needs a
+* window held at the trip (current-comparator feedback around MG2), not a passive clamp.
 * OPEN at ss -40 C, 2.1 V: no turn-on. MG2 trips at z ~vout-1.3 = 0.8 V, below the floor of z (n7 ~0.85 V),
 * and MC1 passes only ~10 uA (vbc clips at vout-0.2 V). Needs a second stage referenced to the window and a
 * limiter bias that fits in 2.1 V.
@@ -24,11 +29,11 @@
 * cascode limits I(M1) to ~2*Iref, and no gate sees more than |Vgs| ~3.4 V (R11).
 * M1 and the release sensor M3 sit in a well w = max(inp, inn) (selector MW1/MW2): no junction of the
 * comparator forward-biases when inp = -0.8 V or 5.5 V.
-* State (VOUT domain): latch q (on) set by armed & trip & go, reset by qd & !trip or !go; qd = q delayed
+* State (VOUT domain): NAND latch q (on) set by armed & trip, reset by qd & !trip or !go (reset dominant); qd = q delayed
 * ~3 ns (blanking after turn-on, pol sample time after turn-off); latch a (armed) set by !qd & !rel & !trip
 * & !q, i.e. only once inp < inn - Vrel (~0.2 V, sensor M3 without R drop and at 1/8 density) -> one on
 * and one off decision a carrier cycle (R6); reset by q.
-* Zero-energy start: drv = q & go with go = en & ok, ok = bias current present (MPK vs a bias-free NMOS
+* Zero-energy start: drv = !qb, qb forced high while !go, go = en & ok, ok = bias current present (MPK vs a bias-free NMOS
 * pull-down); RPD holds drv low while vout is below any threshold.
 .subckt comparator inp inn vout gnd ibias en c0 c1 c2 c3 vddl drv pol dl
 * ---------------- bias (5 uA sunk from ibias) ----------------
@@ -59,7 +64,7 @@ XMC7 z vbc n7 gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd
 XMPR nr ibias vout vout sky130_fd_pr__pfet_g5v0d10v5 w=48 l=2 nf=8 ad=7 as=7 pd=50 ps=50             $ Iref = 6 x 5 uA = 30 uA: z low when I(M1) > Iref
 XMPRC z vbp nr vout sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6           $ cascode: gain at z, small drain on z
 XMCH gnd vbp z z sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6             $ upper clamp z <= vbp + Vsg ~vout-0.65
-XMCLO vout vout z gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.7 ps=1.7          $ lower clamp z >= vout - Vtn(body) ~vout-1.5: weak, off at the trip (< 0.1 uA)
+XMCLO vout vout z gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.7 ps=1.7          $ lower clamp z >= vout - Vtn(body)
 XMPBC vbp vbp vout vout sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=2 nf=1 ad=0.24 as=0.24 pd=2.3 ps=2.3     $ cascode bias: 10x density of XMPR -> ~0.3 V across XMPR
 XMNBC vbp vbn gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6          $ 5 uA (mirror, not a diode: no diode stack, R9)
 * ---------------- switched offsets ----------------
@@ -87,16 +92,15 @@ Xiok1 okn okb vout gnd cmp_inv wn=0.42 wp=0.84
 Xiok2 okb ok vout gnd cmp_inv wn=0.42 wp=0.84
 Xgo en ok gob vout gnd cmp_nand2 wn=0.84 wp=0.84
 * ---------------- decision logic (VOUT domain) ----------------
-XMG2 cmp z vout vout sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21 ps=21           $ second stage (gain ~20): trips at z ~vout-1.1, mid of the clamped z window
-XMG2L cmp vbn gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=12 l=1 nf=3 ad=3.5 as=3.5 pd=26 ps=26            $ 15 uA load; flows only while z is low (on)
+XMG2 cmp z vout vout sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6           $ second stage: 4 um (was 10) = less C on z; trips at z ~vout-1.3 against 30 uA
+XMG2L cmp vbn gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=24 l=1 nf=6 ad=7 as=7 pd=50 ps=50            $ 6 units = 30 uA: pulls cmp down at turn-off (was 15 uA, ~3 ns); flows only while on
 Xizb cmp zb vout gnd cmp_inv wn=1 wp=2
 Xiab a ab vout gnd cmp_inv wn=0.42 wp=0.84
-XS zb ab gob s vout gnd cmp_nor3 wn=1 wp=3                       $ set: trip while armed and go
-XRB qd zb gob rb vout gnd cmp_aoi21 wn=1 wp=2                    $ reset: !trip after blanking, or !go
-XRI rb r vout gnd cmp_inv wn=1 wp=2
-XQ1 s q qb vout gnd cmp_nor2 wn=1 wp=3                          $ qb = !(s | q)
-XQ2 r qb q vout gnd cmp_nor2 wn=1 wp=3                          $ q = !(r | qb)
-XDRV qb gob drv vout gnd cmp_nor2 wn=3 wp=9                     $ drv = q & go, drives <= 50 fF
+XS cmp a sb vout gnd cmp_nand2 wn=1 wp=1                         $ set (active low): trip while armed; go acts through the reset
+XRB qd zb gob rb vout gnd cmp_aoi21 wn=1 wp=2                    $ reset (active low): !trip after blanking, or !go; wins over set
+XQ1 sb qb q vout gnd cmp_nand2 wn=1 wp=1                         $ q = !(sb & qb)
+XQ2 rb q qb vout gnd cmp_nand2 wn=2 wp=2                         $ qb = !(rb & q): high whenever rb is low (no go -> qb high)
+XDRV qb drv vout gnd cmp_inv wn=2 wp=6                           $ drv = !qb = q & go; inverter (was nor2 with go) drives <= 50 fF
 XRPD drv gnd gnd sky130_fd_pr__res_high_po w=0.35 l=460                                                $ ~500 kohm: drv low with no supply/bias, 1.6 uA mean when on
 * armed latch
 XSA qd rel cmp q sa vout gnd cmp_nor4 wn=0.42 wp=1.68           $ release: !qd & !rel & !trip & !q

@@ -16,7 +16,9 @@ vpc vout pc 0
 xlc c c pc pc sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 nf=1
 vpd vout pd 0
 xld d d pd pd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 nf=1
-.nodeset v(x1.vn)=0.9 v(x1.vp)=2.1
+.nodeset v(x1.vn)=0.9 v(x1.vp)=2.1 v(x1.su)=0
+* ngspice starts a uic transient from the .nodeset values unless .ic says otherwise: zero state on the core nodes
+.ic v(x1.vn)=0 v(x1.vp)=0 v(x1.su)=0
 * worst relative error of the four outputs against their operating values (set from the .op below)
 berr err 0 v=max(max(abs(i(vpa)/ia-1), abs(i(vpb)/ib-1)), max(abs(i(vpc)/ic-1), abs(i(vpd)/id-1)))
 .save v(vout) v(err) i(vpa) i(vpb) i(vpc) i(vpd) i(vdd)

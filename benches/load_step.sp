@@ -21,7 +21,7 @@ vil vload nl 0
 vstep step 0 pwl(0 0 {t_step} 0 {t_step+10n} 1)
 bload nl 0 i=v(nl)*(1/3300 + (1/165 - 1/3300)*v(step))
 .ic v(vout)=3.3 v(vload)=3.3 v(xdut.act)=0 v(xdut.act18)=0
-.tran 0.5n {t_step+2.51u}
+.tran 0.5n {t_step+2.51u} 0 2n
 .control
 run
 write load_step.raw

@@ -68,7 +68,7 @@ cld2 vl2 0 {cload}
 rld2 vl2 0 {3.3/iload}
 .save v(vcl) v(vint) i(vo) v(ac1) v(ac2) v(vcl_ea) v(vcl_br) v(vo2)
 .control
-tran 0.5n 3.6u
+tran 0.5n 3.6u 0 2n
 let per = 1/fcv
 let w = floor(0.25u/per)*per
 let a0 = tholdv - w

@@ -22,7 +22,7 @@ xdet_t vr 0 vref ib_t vddl act_t act18_t detector
 .control
 dc vr 1.6 3.0 1m
 meas dc vth_rise when v(act_t)=1.15 rise=1
-tran 0.5n 4u
+tran 0.5n 4u 0 2n
 meas tran vout_passive avg v(vout) from=3u to=4u
 meas tran vac1 max v(ac1)
 meas tran vac2 max v(ac2)

@@ -21,7 +21,7 @@ cld vload 0 {cload}
 vil vload nl 0
 rld nl 0 {3.3/iload}
 .ic v(vout)=3.3 v(vload)=3.3 v(xdut.act)=0 v(xdut.act18)=0
-.tran 0.5n {tstop}
+.tran 0.5n {tstop} 0 2n
 .control
 run
 write regulation.raw

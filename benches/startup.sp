@@ -32,7 +32,7 @@ meas dc vth_rise when v(act_t)=1.15 rise=1
 let vpre = vth_rise + 0.02
 alterparam vpreset = $&vpre
 reset
-tran 0.5n 5.3u
+tran 0.5n 5.3u 0 2n
 write startup.raw
 echo "fc = $&fcv" > startup.txt
 .endc
