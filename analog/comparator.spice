@@ -1,4 +1,8 @@
 * comparator -- common-gate switch comparator of one channel (Maprex)
+* v4 (helper trial): DAC switched at its bottom (MQ, gate drv) and bus precharged to inn while off (MPP): the
+* turn-on no longer pulls ~80 fC from s1 (false turn-off after blanking at codes >= 8 in comparator_toff.sp);
+* CF 4x (R1*CF ~1.6 ns) advances decisions on ramps. Current-comparator feedback on z (followers gated
+* from cmp) was tried and dropped: cmp (~40 fF, 30 uA sink) became the slow node, no gain in delay.
 * Ports: inp (AC_x, -0.8..5.5 V), inn (VOUT, Kelvin), vout (supply, 2.1..3.4 V), gnd, ibias (sinks 5 uA),
 *        en (VOUT domain, high = active), c0..c3 (trim code, VDDL levels, c3 MSB), vddl (logic supply),
 *        drv (0/vout, high = switch on), pol (0/vddl, high = last turn-off early), dl (0/vddl, = drv).
@@ -48,8 +52,8 @@ XMW1 w inn inp w sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=
 XMW2 w inp inn w sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6            $ w = inn when inp < inn (inp down to -0.8 V)
 XMWB w g inn w sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.12 as=0.12 pd=1.7 ps=1.7             $ bleeder (Vsg ~1.2 V): w = inn in the decision band where MW1/MW2 are off
 XCW w gnd sky130_fd_pr__cap_mim_m3_1 w=14 l=14                                                         $ ~400 fF (with the well): the rise of inp through the S1/w junctions moves w < 50 mV
-XR1 inp s1 gnd sky130_fd_pr__res_high_po w=1 l=11                                                      $ ~4 kohm: LSB = R1 * 2.5 uA ~ 10 mV
-XCF inp s1 sky130_fd_pr__cap_mim_m3_1 w=7 l=7                                                          $ ~100 fF bypass of R1: full gm for edges, tau 0.4 ns
+XR1 inp s1 gnd sky130_fd_pr__res_high_po w=1 l=11                                                      $ ~4 kohm: LSB = R1 * 5 uA ~ 18 mV
+XCF inp s1 sky130_fd_pr__cap_mim_m3_1 w=7 l=7                                                          $ ~100 fF bypass of R1: full gm for edges, tau 0.4 ns (400 fF cut the turn-off by ~0.7 ns but gave two dl pulses a cycle at code 15)
 XR2a inn s2m gnd sky130_fd_pr__res_high_po w=1 l=11                                                    $ R2 = 2 x R1 (two units): same drop at half current
 XR2b s2m s2 gnd sky130_fd_pr__res_high_po w=1 l=11                                                     $ second unit of R2
 XM1 d1 g s1 w sky130_fd_pr__pfet_g5v0d10v5 w=30 l=0.5 nf=3 ad=8.7 as=8.7 pd=63 ps=63                  $ input device, 30 uA at trip; 1.5x M2 (not 2x): M1 runs at Vsd ~2 V (tt 3.3 V) vs M2 at 1.07 V, DIBL ~+50 % (compromise with ss 2.1 V)
@@ -70,15 +74,18 @@ XMNBC vbp vbn gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 nf=1 ad=1.16 as=1.16 
 * ---------------- switched offsets ----------------
 XMLD nld vbn gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 nf=2 ad=2.3 as=2.3 pd=17 ps=17               $ lead as a current at z: 10 uA / gm_eff(M1); below its switch so only a 1 um drain loads z
 XMLS z a nld gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6          $ lead only while armed
-XMDI s1 qb bus w sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6            $ DAC on S1 only while on; PMOS blocks when inp < 0
-XMD0 bus vbn n0 gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6            $ LSB 2.5 uA
-XMD1 bus vbn n1 gnd sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 nf=2 ad=1.16 as=1.16 pd=8.6 ps=8.6            $ 5 uA
-XMD2 bus vbn n2 gnd sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 nf=4 ad=2.3 as=2.3 pd=17 ps=17                $ 10 uA
-XMD3 bus vbn n3 gnd sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 nf=8 ad=4.6 as=4.6 pd=34 ps=34               $ 20 uA (MSB)
-XMC0 n0 c0 gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6          $ code switches at VDDL gate level, grounded source
-XMC1s n1 c1 gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
-XMC2 n2 c2 gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
-XMC3 n3 c3 gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=2.3 as=2.3 pd=17 ps=17
+XMDI s1 qb bus w sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 nf=3 ad=3.5 as=3.5 pd=26 ps=26              $ DAC on S1 only while on; PMOS blocks when inp < 0 (115 uA full scale)
+XMD0 bus vbn n0 gnd sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 nf=2 ad=1.16 as=1.16 pd=8.6 ps=8.6            $ LSB 5 uA (~18 mV): 15 LSB cover the ~5 ns trip-to-off delay at up to ~50 mV/ns
+XMD1 bus vbn n1 gnd sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 nf=4 ad=2.3 as=2.3 pd=17 ps=17                $ 10 uA
+XMD2 bus vbn n2 gnd sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 nf=8 ad=4.6 as=4.6 pd=34 ps=34               $ 20 uA
+XMD3 bus vbn n3 gnd sky130_fd_pr__nfet_g5v0d10v5 w=32 l=1 nf=16 ad=9.3 as=9.3 pd=68 ps=68              $ 40 uA (MSB)
+XMC0 n0 c0 ncom gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6          $ code switches at VDDL gate level, grounded source
+XMC1s n1 c1 ncom gnd sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
+XMC2 n2 c2 ncom gnd sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=2.3 as=2.3 pd=17 ps=17
+XMC3 n3 c3 ncom gnd sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=4 ad=4.6 as=4.6 pd=34 ps=34
+XMD4 bus vbn ncom gnd sky130_fd_pr__nfet_g5v0d10v5 w=32 l=1 nf=16 ad=9.3 as=9.3 pd=68 ps=68              $ fixed 40 uA (~+145 mV) under every code: the comparator trips ~5 ns before the switch is off, so the code range is centred on a trip ~5 ns before the current zero (without it every code below ~4 turned off late into hundreds of mA of reverse current)
+XMQ ncom drv gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=4 ad=4.6 as=4.6 pd=34 ps=34            $ DAC on/off at the bottom (not only at MDI): no DAC current while off; carries up to 115 uA
+XMPP bus drv inn w sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6            $ precharge bus to inn while off: at turn-on bus no longer pulls ~80 fC out of s1 (it caused a false turn-off right after blanking)
 * ---------------- release sensor: rel = inp > inn - Vrel ----------------
 XM3 r3 g inp w sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 nf=1 ad=0.15 as=0.15 pd=2 ps=2                 $ no R drop and 1/10 density of M1: trips ~0.2 V below inn
 XMS3 r3 vbn gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=1 nf=1 ad=0.24 as=0.24 pd=2.3 ps=2.3        $ 1 uA sink; r3 follows inp up, no clamp current

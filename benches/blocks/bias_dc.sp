@@ -4,7 +4,7 @@
 * Corner: edit the .lib section and .temp (tt 27, ss -40, ff 105).
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
-.include /work/main/analog/bias.spice
+.include ../../analog/bias.spice
 .param vo=3.3 vp=1.5
 Vdd vout 0 {vo}
 X1  vout 0 a b c d bias

@@ -6,7 +6,7 @@
 * 1000 if never. Corner: edit the .lib section and .temp (tt 27, ss -40, ff 105).
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
-.include /work/main/analog/bias.spice
+.include ../../analog/bias.spice
 
 Vdd vout 0 dc 3.3 pwl(0 0 20u 3.3)
 X1 vout 0 a b c d bias

@@ -1,10 +1,10 @@
 * bridge_driver: power stage (bridge + two drivers) in the coil environment, ideal comparators
 * 14 MHz, 3.8 V open-circuit peak, 20 mA, vcl at full drive, act high; 50 carrier cycles
-* run: cd /tmp/run_pwr2 && ngspice -b /work/main/benches/blocks/bridge_driver.sp
+* run: ngspice -b benches/blocks/bridge_driver.sp
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
-.include /work/main/analog/bridge.spice
-.include /work/main/analog/driver.spice
+.include ../../analog/bridge.spice
+.include ../../analog/driver.spice
 
 .param fc=14e6 amp=3.8 iload=20m vclv=3.3 actv=1 voff=0.05 ncyc=50
 .param lc=20n cc={1/((2*3.14159265*fc)**2*lc)} rc={2*3.14159265*fc*lc/30}

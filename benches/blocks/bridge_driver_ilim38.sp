@@ -2,11 +2,11 @@
 * 14 MHz, amp 3.8 V (5.0 V: bridge_driver_ilim.sp, the same deck), vload held at 3.3 V by a source (behind the 1 nH wire),
 * vcl stepped; 30 cycles a point, averaged over the last 10
 * the vcl that gives 0.5 mA and 20 mA, and d<Iout>/d vcl (the stage transconductance), are read off the table
-* run: cd /tmp/run_pwr2 && ngspice -b /work/main/benches/blocks/bridge_driver_ilim.sp   (3.8 V: bridge_driver_ilim38.sp)
+* run: ngspice -b benches/blocks/bridge_driver_ilim.sp   (3.8 V: bridge_driver_ilim38.sp)
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
-.include /work/main/analog/bridge.spice
-.include /work/main/analog/driver.spice
+.include ../../analog/bridge.spice
+.include ../../analog/driver.spice
 
 .param fc=14e6 amp=3.8 iload=20m vclv=3.3 actv=1 voff=0.05 ncyc=50
 .param lc=20n cc={1/((2*3.14159265*fc)**2*lc)} rc={2*3.14159265*fc*lc/30}

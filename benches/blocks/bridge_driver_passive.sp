@@ -1,10 +1,10 @@
 * bridge_driver_passive: power stage with act low (gates off, wells on vout): body-diode output
 * 14 MHz, 3.8 V, 10 mA, act = 0; vout starts at 2.7 V; 50 carrier cycles; plan: ~2.75 V tt, ~2.5 V ss -40 C
-* run: cd /tmp/run_pwr && ngspice -b /work/main/benches/blocks/bridge_driver_passive.sp   (ss: edit the .lib section to ss and .temp -40)
+* run: ngspice -b benches/blocks/bridge_driver_passive.sp   (ss: edit the .lib section to ss and .temp -40)
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
-.include /work/main/analog/bridge.spice
-.include /work/main/analog/driver.spice
+.include ../../analog/bridge.spice
+.include ../../analog/driver.spice
 
 .param fc=14e6 amp=3.8 iload=10m vclv=3.3 actv=0 voff=0.05 ncyc=50
 .param lc=20n cc={1/((2*3.14159265*fc)**2*lc)} rc={2*3.14159265*fc*lc/30}

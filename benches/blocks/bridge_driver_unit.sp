@@ -1,9 +1,9 @@
 * bridge_driver_unit: the driver alone into one 5 mm high-side PMOS (source = drain = w)
 * edges (10-90 %), delays in -> g (50 %), gate-drive power at 14 MHz, on-level VGL against vcl
-* run: cd /tmp/run_pwr && ngspice -b /work/main/benches/blocks/bridge_driver_unit.sp
+* run: ngspice -b benches/blocks/bridge_driver_unit.sp
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
-.include /work/main/analog/driver.spice
+.include ../../analog/driver.spice
 .param vo=3.3 vc=3.3 per=71.4n
 vvout vout 0 {vo}
 vw w 0 {vo}

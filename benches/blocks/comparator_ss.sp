@@ -8,10 +8,10 @@
 *  2: slow ramps: up from inn-0.14 V (armed) -> turn-on level; down from inn+0.25 V (on) -> turn-off level,
 *     at codes 0, 8, 15; run at slopes sr and sr/4, and extrapolated to zero slope (lag ~ sqrt(slope)).
 *  3: steps of 20 mV overdrive around the extrapolated levels (code 8): on from 50 mV below, off from 100 mV above.
-* Run: cd RUNFOLDER && ngspice -b /work/main/benches/blocks/comparator_ss.sp  (needs .spiceinit with num_threads=1)
+* Run: ngspice -b benches/blocks/comparator_ss.sp  (needs .spiceinit with num_threads=1)
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
 .temp -40
-.include /work/main/analog/comparator.spice
+.include ../../analog/comparator.spice
 .param vo=2.1 vdl=1.71 mode=1 sr=2m vlead=0.04 vadv=0.08
 .option method=gear
 Vvo vout 0 {vo}

@@ -2,10 +2,10 @@
 * inp: armed at inn-0.5 V, step to inn+0.3 V (turn-on), then falls linearly through the turn-off level at
 * 1, 10 and 50 mV/ns. Per code: Vadv = inp at drv falling on the 1 mV/ns ramp (mV above inn), and the turn-off
 * delay at 10 and 50 mV/ns relative to that level (ns). Codes 0, 4, 8, 12, 15.
-* Run: cd RUNFOLDER && ngspice -b /work/main/benches/blocks/comparator_toff.sp  (.spiceinit with num_threads=1)
+* Run: ngspice -b benches/blocks/comparator_toff.sp  (.spiceinit with num_threads=1)
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
-.include /work/main/analog/comparator.spice
+.include ../../analog/comparator.spice
 .param vo=3.3 vdl=1.8 code=8 sr=0.001
 .option method=gear
 Vvo vout 0 {vo}
@@ -37,12 +37,13 @@ reset
 tran 0.02n 102n
 meas tran v10 find v(inp) when v(drv)=1.65 fall=1 from=41n
 let d10 = ($ths/1000 + 3.3 - v10)/0.01
+set d10s = "$&d10"
 alterparam sr=0.05
 reset
 tran 0.01n 54n
 meas tran v50 find v(inp) when v(drv)=1.65 fall=1 from=41n
 let d50 = ($ths/1000 + 3.3 - v50)/0.05
-echo "RES code $cd: Vadv(1 mV/ns) $ths mV, delay at 10 mV/ns $&d10 ns, at 50 mV/ns $&d50 ns"
+echo "RES code $cd: Vadv(1 mV/ns) $ths mV, delay at 10 mV/ns $d10s ns, at 50 mV/ns $&d50 ns"
 end
 .endc
 .end

@@ -5,8 +5,8 @@
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 .param vddl_v=1.80
-.include /work/main/analog/bias.spice
-.include /work/main/analog/detector.spice
+.include ../../analog/bias.spice
+.include ../../analog/detector.spice
 
 Vdd  vout 0 pwl(0 0 100u 3.3 200u 0)
 Vref vref 0 1.2

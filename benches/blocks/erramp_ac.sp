@@ -8,8 +8,8 @@
 * Corner: edit the .lib section and .temp (tt 27, ss -40, ff 105).
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
-.include /work/main/analog/bias.spice
-.include /work/main/analog/erramp.spice
+.include ../../analog/bias.spice
+.include ../../analog/erramp.spice
 .param vo=3.3 ven=3.3
 Vdd  vout 0 dc {vo} ac 1 pwl(0 {vo} 20u {vo} 20.01u {vo+0.1} 60u {vo+0.1} 60.01u {vo-0.1} 100u {vo-0.1})
 Vref vref 0 1.2
