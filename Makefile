@@ -8,6 +8,7 @@ CONFIG     := signoff/maprex.toml
 BENCHES    := regulation eff load_step startup passive bias_start
 CORNERS    := tt ss ff
 BENCH      ?= eff
+SAMPLES    ?= 0
 CORNER     ?= tt
 TEMP       ?= $(if $(filter tt,$(CORNER)),27,$(if $(filter ss,$(CORNER)),-40,$(if $(filter ff,$(CORNER)),105,)))
 COSIM      := build/cosim/maprex_trim.so
@@ -39,7 +40,8 @@ $(COSIM): $(RTL)
 	cd build/cosim && if [ -f .so ]; then mv .so maprex_trim.so; fi
 	@test -f $@ || { echo "error: vlnggen made no library; see build/cosim/vlnggen.log"; exit 1; }
 
-# make sim BENCH=... CORNER=... [TEMP=...] [AT=name=value]: one bench at one corner through signoff, raw files
+# make sim BENCH=... CORNER=... [TEMP=...] [AT=name=value] [SAMPLES=n]: one bench at one corner through signoff
+# (mismatch samples only when SAMPLES is given), raw files
 # copied to build/sim/{corner}_{temp}_{bench}.raw (a bench whose rows hold several conditions leaves one file
 # for each, the conditions appended to the name).
 sim: setup cosim
@@ -48,10 +50,10 @@ sim: setup cosim
 	@if ! echo " $(CORNERS) " | grep -q " $(CORNER) "; then \
 	  echo "error: unknown corner '$(CORNER)'; the corners are: $(CORNERS)"; exit 2; fi
 	@mkdir -p build/sim
-	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/signoff/sim_$(CORNER)_$(TEMP)_$(BENCH) \
+	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples $(SAMPLES) --out build/signoff/sim_$(CORNER)_$(TEMP)_$(BENCH) \
 	  $(if $(TEMP),--at temp=$(TEMP)) $(if $(AT),--at $(AT))
 	@n=0; for raw in $$(find build/signoff/sim_$(CORNER)_$(TEMP)_$(BENCH)/spec -name '$(BENCH).raw' | sort); do \
-	  point=$$(basename $$(dirname $$raw) | sed -E 's/^$(CORNER)_?//; s/temp=[^_]*_?//; s/_$$//'); \
+	  point=$$(basename $$(dirname $$raw) | sed -E 's/^$(CORNER)_?//; s/_?temp_[-0-9.]*//; s/_$$//'); \
 	  dest=build/sim/$(CORNER)_$(TEMP)_$(BENCH)$${point:+_$$point}; \
 	  cp $$raw $$dest.raw; cp $${raw%.raw}.txt $$dest.txt 2>/dev/null || true; echo "raw: $$dest.raw"; n=$$((n+1)); done; \
 	  if [ $$n = 0 ] && [ "$(BENCH)" != passive ] && [ "$(BENCH)" != bias_start ]; then \

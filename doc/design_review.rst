@@ -28,15 +28,17 @@ the project's own words, what the case is, how the design answers it and which r
      - The comparator blocks its turn-off trip for a minimum on-time (~3 ns, a delayed copy of its state) and
        re-arms only when inp < inn - ~0.2 V; one dl pulse a cycle at every code (benches/blocks/comparator.sp at
        tt).
-     - fixed in the comparator; the eff bench prints dl_pulses_min/max in the whole circuit.
+     - fixed in the comparator (one dl pulse a cycle at every code in benches/blocks/comparator.sp at tt); the eff
+       bench prints dl_pulses_min/max, but its whole-circuit runs do not complete yet (signoff/pending).
    * - 3
      - The self-driven selector does not conduct while AC_x is within |Vtp| of VOUT, exactly when the driver draws
        its turn-off charge from the well, and an off switch leaks as AC_x rises.
      - The ac_x -> well selector is gated a threshold below VOUT (vsel), a PMOS tie holds the well on the switch's
        source while it conducts, each well has 20 pF of MIM to VOUT, and the driver takes the bulk of its
        turn-off charge from VOUT (a 3 ns pulse) rather than from the well.
-     - fixed in the bridge and driver; the well droop and the current-limit floor are measured in the block decks
-       (benches/blocks/bridge_driver*.sp).
+     - fixed in part: the dead zone is closed by construction, but the current limit still leaks at light load (in
+       the sign-off run the output drifted up at tt, 3.8 V, 14 MHz, 0.5 mA and reached 3.53 V at ff, 5.0 V, 6 MHz,
+       0.5 mA); open, under the regulation rows of signoff/pending.
    * - 4
      - The control-current probe on vctl misses the current that enters the comparators through inp and inn and
        from VDDL.

@@ -426,9 +426,10 @@ def measure(bench, path, fc=None, t_step=None):
 
 
 def bench_of(path):
-    stem = pathlib.Path(path).stem
+    """The bench of a raw file named BENCH.raw (a run folder) or CORNER_TEMP_BENCH[_CONDITIONS].raw (make sim)."""
+    stem = pathlib.Path(path).name.removesuffix(".raw")
     for name in sorted(BENCHES, key=len, reverse=True):
-        if stem == name or stem.endswith("_" + name):
+        if stem == name or re.fullmatch(rf"[a-z]+_-?[\d.]+_{name}(_.*)?", stem):
             return name
     raise MeasureError(f"{path}: can't tell the bench from the file name; name one of {', '.join(BENCHES)}")
 
