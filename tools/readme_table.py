@@ -20,7 +20,7 @@ def main(folder, run_name, readme="README.md"):
     if not table.is_file():
         sys.exit(f"readme_table.py: {table} is missing: run signoff first")
     verdict = ""
-    log = pathlib.Path(folder).parent / f"signoff-{pathlib.Path(folder).name}.log"
+    log = pathlib.Path(folder).parent.parent / f"signoff-{pathlib.Path(folder).name}.log"  # make test writes build/signoff-NAME.log
     if log.is_file():
         lines = [line for line in log.read_text().splitlines() if line.startswith("SIGNOFF ")]
         verdict = f" Verdict: `{lines[-1]}`." if lines else ""
