@@ -1,14 +1,4 @@
-* detector -- hysteretic VOUT detector for the passive -> active hand-over (Maprex)
-* Ports: vout (supply 0..3.4 V), gnd, vref (1.2 V), ibias (sinks 5 uA into the bias block), vddl (1.8 V
-* logic supply), act (0/vout, high = active mode), act18 (0/vddl, same as act).
-* Thresholds are ratios of VREF set by one res_high_po divider (units u ~18 kohm, Ra:Rb:Rc = 33:36:8):
-*   act low : XMSW shorts Rc, tap = vout*36/69 -> act rises at vout = 1.2*69/36 = 2.300 V
-*   act high: XMSW off,       tap = vout*44/77 -> act falls at vout = 1.2*77/44 = 2.100 V
-* Comparator: NMOS pair (inputs at 1.2 V; fits 2.1 V at ss -40 C) with a PMOS mirror load, then a PMOS
-* common-source stage whose default (starved, low vout) is o2 low. Zero-energy start: act = o2 AND h.
-* h is held at gnd by a sink that needs no bias (gate at vref) and only a running bias lifts it, so act
-* is low by construction whenever the bias current is absent or partial; with the bias running the
-* comparator itself says low below 2.30 V.
+* detector: hysteretic VOUT detector, act rises at 2.30 V and falls at 2.10 V
 .subckt detector vout gnd vref ibias vddl act act18
 * ---- divider (R = 963 + 997*L ohm for w=0.35, heads included) ----
 XRA  vout tap gnd sky130_fd_pr__res_high_po w=0.35 l=594.8 $ 33 u = 594 kohm

@@ -1,10 +1,4 @@
-* bias_start: start-up of the self-biased bias block (specification, section 3: bias_start.start_us; R12)
-*
-* The bias block alone; each output sinks into a diode-connected PMOS from the rail through a 0 V probe, as its
-* consumer takes it. Operating values: .op of this circuit at 3.3 V DC, forced onto the running state by .nodeset.
-* Then the rail ramps from 0 to 3.3 V in 20 us from a zero state (uic) and is held to 60 us. start_us is the time
-* from the rail reaching 2.1 V (the detector's falling threshold) until every output stays within 10 % of its
-* operating value; 1000 if it is not there at the end.
+* bias_start: start-up of the bias block on a slow rail ramp from zero
 .param ia=5u ib=5u ic=5u id=5u
 vdd vout 0 dc 3.3 pwl(0 0 20u 3.3)
 x1 vout 0 a b c d bias
@@ -47,5 +41,8 @@ if tlast < 59.9u
   end
 end
 print start_us
+let sim_us = 60
+print sim_us
+shell $ROOT/tools/cpu_seconds.sh
 .endc
 .end

@@ -1,10 +1,4 @@
-* passive: body-diode output against the detector's rising threshold (specification, section 3: passive.margin_mv)
-*
-* The bridge alone with its high-side gates held off and its wells on VOUT (ga = gb = wa = wb = VOUT, act low), so
-* that only the drain-well body diodes and the cross-coupled NMOS rectify, at 3.8 V and 10 mA from a start near its
-* steady state; v(VOUT) is averaged over the final 1 us of 4 us. The detector alone (with its bias) is ramped slowly
-* on its own rail vr (0 to 3.3 V in 200 us, the carrier silenced) for its rising threshold: act crossing half of
-* its rising edge. margin_mv is the difference; vac_max is printed for R11.
+* passive: body-diode output against the detector's rising threshold
 .param amp=3.8 fc=14e6 iload=10e-3 vdd=1.8 vref=1.2 lcoil=20e-9 qcoil=30 lbond=1e-9 cload=100e-9
 .include env.spice
 xcar ac1 ac2 carrier
@@ -38,5 +32,8 @@ let margin_mv = 1000*(vout_passive - $vth_s)
 let vth_rise_v = $vth_s
 let vac_max = max(vac1, vac2)
 print margin_mv vth_rise_v vac_max
+let sim_us = 204
+print sim_us
+shell $ROOT/tools/cpu_seconds.sh
 .endc
 .end

@@ -7,7 +7,10 @@ high-side switch currents at 14 MHz, with a known forward and reverse charge per
   reverse half sine of 10 mA peak over 1.5 ns (late turn-off), on a jittered, non-uniform time step;
 - swapped_edge.raw: the same lobes in the other order (reverse first: an early turn-on against VOUT);
 - sign_flip.raw: known_reverse with the current of switch A measured the other way round;
-- truncated.raw: known_reverse cut off in the middle of its binary data.
+- truncated.raw: known_reverse cut off in the middle of its binary data;
+- start_good.raw / start_fallback.raw / start_latch.raw: 100 ns of a preset start (VOUT, a bias gate and a latch
+  node) with the presets in a .txt beside each, as the decks write them: one that holds its presets, one whose
+  VOUT begins at 0.41 V (an operating point that fell back to a transient one), one whose latch sits half-way.
 The expected figures are written beside them in expected.txt.
 """
 
@@ -31,7 +34,8 @@ def write_raw(path, vectors, title="synthetic"):
     n = len(vectors[names[0]])
     head = [f"Title: {title}", "Date: fixed", "Command: ngspice-45 (tests/gen_cases.py)", "Plotname: Transient Analysis", "Flags: real",
             f"No. Variables: {len(names)}", f"No. Points: {n}", "Variables:"]
-    head += [f"\t{k}\t{name}\t{'time' if name == 'time' else 'current'}" for k, name in enumerate(names)]
+    head += [f"\t{k}\t{name}\t{'time' if name == 'time' else ('voltage' if name.startswith('v(') else 'current')}"
+             for k, name in enumerate(names)]
     head.append("Binary:")
     data = np.column_stack([np.asarray(vectors[name], dtype="<f8") for name in names])
     path.write_bytes(("\n".join(head) + "\n").encode() + data.tobytes())
@@ -63,6 +67,22 @@ def time_axis(seed=1):
     return t[t <= CYCLES / FC]
 
 
+START_PRESETS = ("start v(vout) 3.3 0.05 0\nstart v(vout) 3.3 0.05 50\n"
+                 "start v(xdut.xbias.vn) 1.05 0.1 50\nstart v(xdut.xcore.xcmpa.q) 0 0.5 50\n")
+
+
+def start_cases(folder):
+    """Three starts of 100 ns: presets held, VOUT from a fallen-back operating point, a latch left half-way."""
+    t = np.linspace(0, 100e-9, 201)
+    good = {"time": t, "v(vout)": 3.3 + 0.01 * np.sin(2e8 * t), "v(xdut.xbias.vn)": np.full_like(t, 1.06),
+            "v(xdut.xcore.xcmpa.q)": np.full_like(t, 0.02)}
+    fallback = dict(good, **{"v(vout)": 0.41 + 0.0 * t})
+    latch = dict(good, **{"v(xdut.xcore.xcmpa.q)": np.full_like(t, 1.6)})
+    for name, vectors in (("start_good", good), ("start_fallback", fallback), ("start_latch", latch)):
+        write_raw(folder / f"{name}.raw", vectors)
+        (folder / f"{name}.txt").write_text("fc = 1.4e7\n" + START_PRESETS)
+
+
 def main(folder):
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -74,6 +94,7 @@ def main(folder):
     write_raw(folder / "sign_flip.raw", {"time": t, "isw_a": -ia, "isw_b": ib})
     whole = (folder / "known_reverse.raw").read_bytes()
     (folder / "truncated.raw").write_bytes(whole[: len(whole) * 2 // 3])
+    start_cases(folder)
     (folder / "expected.txt").write_text(f"qf = {QF:.9e}\nqr = {QR:.9e}\nrev_pct = {100 * QR / QF:.9e}\n")
 
 

@@ -69,3 +69,36 @@ def test_settling_of_a_code_sequence():
     index, final = measure.settling(seq)
     assert final in (7, 8)
     assert index == seq.index(9 if final == 8 else 8)
+
+
+def starts_of(name):
+    return measure.parse_starts((CASES / f"{name}.txt").read_text())
+
+
+def test_start_that_holds_its_presets_passes():
+    measure.check_start(measure.Waves(CASES / "start_good.raw"), starts_of("start_good"))
+
+
+def test_start_from_a_fallen_back_operating_point_is_refused():
+    # Review finding R18: every ss run began with VOUT at 0.41 V when the operating point fell back.
+    with pytest.raises(measure.MeasureError, match=r"start check: v\(vout\) = 0.41"):
+        measure.check_start(measure.Waves(CASES / "start_fallback.raw"), starts_of("start_fallback"))
+
+
+def test_start_with_a_latch_half_way_is_refused():
+    # Review finding R24: a latch left between its states (uic from 0 V, or metastable) is not a start.
+    with pytest.raises(measure.MeasureError, match=r"xcmpa.q"):
+        measure.check_start(measure.Waves(CASES / "start_latch.raw"), starts_of("start_latch"))
+
+
+def test_start_without_presets_is_refused():
+    with pytest.raises(measure.MeasureError, match="no presets"):
+        measure.check_start(measure.Waves(CASES / "start_good.raw"), [])
+
+
+def test_post_refuses_a_bad_start():
+    done = subprocess.run([sys.executable, str(HERE.parent / "tools" / "measure.py"), "regulation",
+                           str(CASES / "start_fallback.raw")], capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "start check" in done.stderr
+    assert " = " not in done.stdout

@@ -413,8 +413,46 @@ def measure_passive(w, fc):
     return {"vout_passive": mean(t, w["vout"], t[-1] - 1e-6, t[-1]), "vac_max": vac_max(w)}
 
 
-def measure(bench, path, fc=None, t_step=None):
+# ------------------------------------------------------------------------------------------ start check
+
+START_BENCHES = ("regulation", "eff", "load_step", "startup")
+
+
+def parse_starts(text):
+    """The presets that a whole-circuit deck writes beside its raw file, one per line:
+    'start VECTOR VALUE TOL T_NS' -- VECTOR must lie within VALUE +- TOL at T_NS (review findings R18, R24)."""
+    starts = []
+    for line in text.splitlines():
+        if not line.startswith("start "):
+            continue
+        parts = line.split()
+        try:
+            starts.append((parts[1], float(parts[2]), float(parts[3]), float(parts[4])))
+        except (IndexError, ValueError):
+            raise MeasureError(f"unparsed start line {line!r}: expected 'start VECTOR VALUE TOL T_NS'") from None
+    return starts
+
+
+def check_start(w, starts):
+    """Refuses a run that did not begin from its presets: a failed operating point that fell back to a transient
+    one, a bias that came up at zero current, a latch left half-way or in the wrong state, vcl or a gate elsewhere."""
+    if not starts:
+        raise MeasureError("the deck wrote no presets ('start ...' lines beside the raw file): its start can't be checked")
+    for vector, value, tol, t_ns in starts:
+        at = 1e-9 * t_ns
+        if at < w.t[0] or at > w.t[-1]:
+            raise MeasureError(f"start check of {vector} at {t_ns:g} ns lies outside the run "
+                               f"({w.t[0] * 1e9:g}-{w.t[-1] * 1e9:g} ns)")
+        seen = float(np.interp(at, w.t, w[vector]))
+        if abs(seen - value) > tol:
+            raise MeasureError(f"start check: {vector} = {seen:.4g} at {t_ns:g} ns, preset {value:.4g} +- {tol:.3g}; "
+                               "the run did not start from its presets (operating point, bias or latch state)")
+
+
+def measure(bench, path, fc=None, t_step=None, starts=None):
     w = Waves(path)
+    if bench in START_BENCHES:
+        check_start(w, starts or [])
     if bench == "load_step":
         if fc is None or t_step is None:
             raise MeasureError("load_step needs --fc and --t-step")
@@ -447,13 +485,15 @@ def main(argv=None):
             bench, path = options.args
         else:
             raise MeasureError(f"usage: measure.py [BENCH] RAW, with BENCH one of {', '.join(BENCHES)}")
-        fc, t_step = options.fc, options.t_step
+        fc, t_step, starts = options.fc, options.t_step, []
         side = pathlib.Path(path).with_suffix(".txt")
-        if side.is_file():  # the decks write the conditions of the run beside the raw file
-            given = dict(re.findall(r"(?m)^(\w+)\s*=\s*(\S+)", side.read_text()))
+        if side.is_file():  # the decks write the conditions of the run and their presets beside the raw file
+            text = side.read_text()
+            given = dict(re.findall(r"(?m)^(\w+)\s*=\s*(\S+)", text))
             fc = fc or (float(given["fc"]) if "fc" in given else None)
             t_step = t_step or (float(given["t_step"]) if "t_step" in given else None)
-        figures = measure(bench, path, fc, t_step)
+            starts = parse_starts(text)
+        figures = measure(bench, path, fc, t_step, starts)
     except MeasureError as error:
         print(f"measure.py: error: {error}", file=sys.stderr)
         return 2
