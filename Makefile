@@ -5,7 +5,8 @@ SHELL      := /bin/bash
 PYTHON     := .venv/bin/python
 SIGNOFF    := signoff
 CONFIG     := signoff/maprex.toml
-BENCHES    := regulation eff load_step startup passive bias_start
+BENCHES    := regulation eff load_step startup passive bias_start turnoff stage loop
+RAW_BENCHES := regulation eff load_step startup
 CORNERS    := tt ss ff
 BENCH      ?= eff
 SAMPLES    ?= 0
@@ -56,7 +57,7 @@ sim: setup cosim
 	  point=$$(basename $$(dirname $$raw) | sed -E 's/^$(CORNER)_?//; s/_?temp_[-0-9.]*//; s/_$$//'); \
 	  dest=build/sim/$(CORNER)_$(TEMP)_$(BENCH)$${point:+_$$point}; \
 	  cp $$raw $$dest.raw; cp $${raw%.raw}.txt $$dest.txt 2>/dev/null || true; echo "raw: $$dest.raw"; n=$$((n+1)); done; \
-	  if [ $$n = 0 ] && [ "$(BENCH)" != passive ] && [ "$(BENCH)" != bias_start ]; then \
+	  if [ $$n = 0 ] && echo " $(RAW_BENCHES) " | grep -q " $(BENCH) "; then \
 	  echo "error: the bench wrote no raw file; see build/signoff/sim_$(CORNER)_$(TEMP)_$(BENCH)"; exit 1; fi
 
 # make measure RAW=build/sim/tt_27_eff.raw
@@ -73,7 +74,9 @@ test: setup cosim
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; $(SIGNOFF) run $$config -j $$(nproc) 2>&1 | tee build/signoff-$$(basename $$config .toml).log || status=1; \
 	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -qE '^SIGNOFF (PASS|OPEN)' || status=1; \
-	done; exit $$status
+	done; \
+	$(PYTHON) tools/runs_table.py build/signoff/maprex "make test, $$(date -u '+%Y-%m-%d %H:%M UTC'), commit $$(git rev-parse --short HEAD 2>/dev/null)" build/runs.md || status=1; \
+	exit $$status
 
 layout lvs pex model long-efficiency-sweep long-corner-sweep:
 	@echo "error: '$@' is not built yet (see signoff/pending: the core's layout, the model and the long sweeps come next)"; exit 2

@@ -40,7 +40,7 @@ XS1B ac2 vsel wb wb sky130_fd_pr__pfet_g5v0d10v5 w=1000 l=0.5 nf=10 ad=290 as=29
 XS2B vout ac2 wb wb sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=14.5 as=14.5 pd=101 ps=101
 * vsel: one PMOS diode below vout at ~3 uA, shared by both selectors; 4 pF to vout holds it against the
 * selectors' gate coupling from the AC swings (Cgd ~0.2 pF each).
-XSD vsel vsel vout vout sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1                $ Vsg ~ |Vtp| + 50 mV at 3 uA
+XSD vsel vsel vout vout sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 nf=2 ad=58 as=58 pd=401 ps=401  $ 3 uA at ~1/400 of XS1's density: XS1 sits ~0.2 V below threshold with ac_x low (no well-to-ac leak)
 XRSD vsel gnd gnd sky130_fd_pr__res_high_po w=0.35 l=700                      $ ~0.7 Mohm (~330 ohm/sq): ~3 uA at 3.3 V
 XCSD vsel vout sky130_fd_pr__cap_mim_m3_1 w=45 l=45                           $ ~4 pF (2000 um2)
 

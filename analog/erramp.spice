@@ -1,15 +1,4 @@
-* erramp -- folded-cascode error amplifier with type-II output network (Maprex)
-* Ports: vout (supply and the sensed rail), gnd, vref (1.2 V), ibias (sinks 5 uA into the bias block),
-* en (0/vout: low = passive, vcl pulled to vout = full drive; high = regulate), vcl (~0.1 V .. ~vout-0.15 V at 1 pF).
-* Sense: vs = vout*4/11 (= 1.2 V at 3.3 V), 11 equal res_high_po units (7 over 4) for ratio accuracy.
-* Polarity: NMOS pair, vref on the side that folds into the diode of the bottom mirror, vs on the side of
-* vcl, so vcl RISES when vout < 3.3 V. With vout far below target (start-up, 2.1 V at ss -40 C) vs < vref,
-* the whole tail sits on the vref side and vcl goes to its top.
-* Folded cascode: top sources 7.5 uA each, tail 7.5 uA: each cascode branch carries 3.75 uA at balance.
-* gm_EA (at vs) ~71 uA/V tt (26 uA/V seen from vout, x4/11). Both sides cascoded: DC gain ~78 dB from vs,
-* ~69 dB from vout.
-* Type II on vcl: Rz = 200 kohm in series with Cc = 10 pF to gnd: zero ~95 kHz (measured); above it
-* the gain from vs is gm_EA*Rz ~14 (lead tunes Rz in the loop bench: gm_EA*Rz = 7..70 over the stage).
+* erramp: folded-cascode error amplifier, divider inside, type-II network on vcl, soft start and ceiling (Maprex)
 .subckt erramp vout gnd vref ibias en vcl
 * ---- sense divider: 11 x 100 kohm (R = 963 + 997*L ohm, w = 0.35) -> 3.0 uA at 3.3 V ----
 XRD1  vout d1  gnd sky130_fd_pr__res_high_po w=0.35 l=99.40 $ unit 1 of 7 (top)
@@ -33,7 +22,7 @@ XMB3 vpc   nbn   gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 nf=1 $ 1/2 of XM
 XMVP vpc   vpc   vout vout sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 nf=1 $ weak diode: vpc = vout - Vsg(XMC) - ~0.4 V (XMS in saturation)
 * ---- input pair and tail ----
 XMT  tl    nbn  gnd  gnd sky130_fd_pr__nfet_g5v0d10v5 w=12 l=4 nf=3 $ tail 3x XMBN = 7.5 uA; Vds ~0.3 V at ss -40 C
-XMA  fa    vref tl   gnd sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 nf=2 $ input (vref); W/L 40: weak inversion for gm/Id
+XMA  fa    vt   tl   gnd sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 nf=2 $ input (target vt); W/L 40: weak inversion for gm/Id
 XMB  fb    vs   tl   gnd sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 nf=2 $ input (vs); separate instance from XMA
 * ---- folded cascode ----
 XMS1 fa    ibias vout vout sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 nf=6 $ top source 7.5 uA (6 fingers of XMPB's 4 um)
@@ -44,8 +33,19 @@ XMN1 xa    vnc   ya   gnd  sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=1 $ NMOS casc
 XMN2 vcl   vnc   yb   gnd  sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=1 $ NMOS cascode (output side)
 XMM1 ya    xa    gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 nf=1 $ bottom mirror (low-voltage cascode), 3.75 uA; Vds ~0.2 V
 XMM2 yb    xa    gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 nf=1 $ bottom mirror output; vcl min ~Vds + Vdsat(XMN2) ~0.3 V
-* ---- type-II network and passive-mode pull-up ----
+* ---- type-II network ----
 XRZ  vcl   rz    gnd sky130_fd_pr__res_high_po w=0.35 l=199.8 $ Rz = 200 kohm (l = (Rz - 963)/997 um)
-XCC  rz    gnd   sky130_fd_pr__cap_mim_m3_1 w=70 l=70       $ Cc ~10 pF: zero ~80 kHz with Rz
-XMEN vcl   en    vout vout sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 $ en low: vcl = vout (>> 5 uA of the OTA)
+XCC  rz    gnd   sky130_fd_pr__cap_mim_m3_1 w=100 l=100     $ Cc ~20 pF: zero ~40 kHz with Rz, below the lowest crossover (~65 kHz, 3.8 V 6 MHz 0.5 mA)
+* ---- entry into active mode: en low holds vcl at the bottom of its range (no drive) and the target on the divided vout ----
+XIEP enb   en    vout vout sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 $ en inverter (works from vout 2.1 V, ss -40 C)
+XIEN enb   en    gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
+XMEN vcl   enb   hd   gnd  sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 $ en low: vcl and Cc on hd, just below the onlevel's onset (~0.9 V): zero drive, and no dead zone to slew through after en
+XMB4 hd    ibias vout vout sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 nf=1 $ 1/4 -> 1.25 uA into the hold diode
+XMDH hd    hd    gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 $ hold level: Vgs in weak inversion ~Vtn - 0.1 V, tracks the onlevel's V-I device; ~30 k against the OTA's few uA
+XTGN vt    enb   vs   gnd  sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 $ en low: target = vs, so the OTA is balanced at hand-over
+XTGP vt    en    vs   vout sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 $ (pass gate: vs 0.76 V at vout 2.1 V)
+XRSS vref  vt    gnd  sky130_fd_pr__res_high_po w=0.35 l=5000  $ soft start: vt relaxes from vs to vref, tau = Rss*Css ~2 us; 5 M: <= 0.1 uA into the divider while en is low (vs kick < 10 mV)
+XCSS vt    gnd   sky130_fd_pr__cap_mim_m3_1 w=14 l=14         $ Css ~0.4 pF (+ ~0.1 pF of XMA's gate)
+* ---- ceiling: vcl <= v(d6) + Vsg; d6 = 5/11 vout = 1.5 V, so vcl <= ~2.5-2.7 V: the full-drive end of the onlevel ----
+XMCL gnd   d6    vcl  vcl  sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 $ clamp: sinks the OTA's 7.5 uA within ~0.1 V; Cc cannot charge past it
 .ends erramp

@@ -1,30 +1,26 @@
-* eff: efficiency, reverse charge and trim settling at 20 mA, 14 MHz (specification, section 3: eff.*)
-*
-* The whole circuit (every analog block as transistors, the trim logic in d_cosim) in the bench environment,
-* from a steady-state start: VOUT and VLOAD at 3.3 V and the coil at rest, with the detector's outputs held low
-* for the operating point, so that the run starts with the trim reset and its release (both codes at 15).
-* 4 us = 56 carrier cycles (review finding R10: <= 4 us). tools/measure.py takes the figures from the raw file:
-* eff_pct, rev_pct, settle_cycles, code_margin; for the review also vac_max (R11), the turn-on lag (R3), the
-* trip-to-off delay (R4), the gate-drive power (R13) and the dl pulses per cycle (R6).
+* eff: efficiency, reverse charge and trim settling at 20 mA, 14 MHz
 .param amp=3.8 fc=14e6 iload=20e-3 vdd=1.8 vref=1.2 lcoil=20e-9 qcoil=30 lbond=1e-9 cload=100e-9
+.param vcl_pre={0.9 + 0.9*iload/20e-3}   $ vcl at the operating point, from the stage's current against vcl (onlevel)
+.param tstop=3.0u   $ the definition's floor: codes settled within 32 cycles (2.3 us), then at least 10 whole cycles
 .csparam fcv={fc}
-.include env.spice
-.include probes.spice
-.include ../analog/maprex.spice
-xcar ac1 ac2 carrier
-xdut ac1 ac2 vout vctl vddl vref 0 maprex
-vpctl vout vctl 0
-vvddl vddl 0 {vdd}
-vvref vref 0 {vref}
-lbw vout vload {lbond}
-cld vload 0 {cload}
-vil vload nl 0
+.csparam vclv={vcl_pre}
+.csparam tstopv={tstop}
+.include whole.spice
 rld nl 0 {3.3/iload}
-.ic v(vout)=3.3 v(vload)=3.3 v(xdut.act)=0 v(xdut.act18)=0
-.tran 0.5n 4u 0 2n
+.ic v(vout)=3.3 v(vload)=3.3 v(ac1)=0.5 v(ac2)=0.5 v(xdut.act)=3.3 v(xdut.act18)=0 v(xdut.xcore.vcl)={vcl_pre}
+.save v(xdut.xcore.vcl) v(xdut.xbias.vn)
+.tran 0.5n {tstop} 0 2n
 .control
 run
 write eff.raw
 echo "fc = $&fcv" > eff.txt
+echo "start v(vout) 3.3 0.05 0" >> eff.txt
+echo "start v(vout) 3.3 0.05 50" >> eff.txt
+echo "start v(xdut.xcore.vcl) $&vclv 0.1 50" >> eff.txt
+echo "start v(xdut.ga) 3.3 0.1 0" >> eff.txt
+echo "start v(xdut.gb) 3.3 0.1 0" >> eff.txt
+let sim_us = 1e6*tstopv
+print sim_us
+shell $ROOT/tools/cpu_seconds.sh
 .endc
 .end

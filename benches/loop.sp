@@ -1,76 +1,73 @@
 * loop: phase margin and crossover of the error-amplifier loop (specification, section 3: loop.pm_deg; R7, R8)
-*
-* Part 1, one transient (review finding R10): the power stage alone (bridge, both comparators with ideal 5 uA
-* bias sinks, the trim logic, both drivers) in the bench environment with VOUT held at 3.3 V by a source and vcl
-* forced: no error amplifier, bias or detector. Until t_hold a slow ideal integrator moves vcl until the mean
-* output current (low-passed, 50 ns) equals the load current {iload}: the operating point. Then vcl is held and
-* stepped by +dvcl and -dvcl, then VOUT by +dvo and -dvo. Means over whole carrier cycles at the end of each
-* segment give the stage's transconductance gm_ps = dI/dvcl and output conductance go_ps = -dI/dVOUT.
-* Part 2, .ac: the error amplifier as transistors, with the replica gate load of both drivers on vcl (R7), closes
-* the loop through the stage: a current iop + gm_ps*(vcl delayed - vcl_op) - go_ps*(VOUT - 3.3), half a carrier
-* period of transport delay (2nd-order Pade, XSPICE s_xfer), the on-chip decap with its ESR, the bond wire, the
-* load capacitor and resistor. The loop is broken at vcl by a 1 MH choke that keeps the operating point; the loop
-* gain is -v(vcl_ea)/v(vcl_br). Prints gm_ps_ma_v, go_ps_ms, vcl_op_v, fc_loop_hz (R8) and pm_deg.
 .param amp=3.8 fc=14e6 iload=20e-3 vdd=1.8 vref=1.2 lcoil=20e-9 qcoil=30 lbond=1e-9 cload=100e-9
-.param dvcl=20m dvo=20m gm_ps=10m go_ps=1m vcl_op=1.5 iop=20m
-.param t_hold=2.0u t_seg=0.4u
+.param dvcl=60m dvo=50m gm_ps=10m go_ps=1m vcl_op=1.5 iop=20m
+.param vcl0={amp < 4.4 ? (iload > 5m ? 2.05 : 1.15) : (iload > 5m ? 1.37 : 0.97)}
+.param t_hold=3u t_seg={8/fc} nav=5
 .csparam fcv={fc}
 .csparam tholdv={t_hold}
 .csparam tsegv={t_seg}
+.csparam navv={nav}
 .csparam dvclv={dvcl}
 .csparam dvov={dvo}
 .include env.spice
-.include ../analog/logic_cosim.spice
-* ---------------- part 1: the power stage with vcl forced
+.include ../analog/bridge.spice
+.include ../analog/onlevel.spice
+.include ../analog/erramp.spice
+* ---------------- part 1: the power stage with vcl forced, VOUT held at 3.3 V (then +dvo, -dvo)
 xcar ac1 ac2 carrier
 xbr ac1 ac2 vout 0 ga gb wa wb vact bridge
-xcmpa ac1 vout vout 0 iba vact ca0 ca1 ca2 ca3 vddl drva pola dla comparator
-xcmpb ac2 vout vout 0 ibb vact cb0 cb1 cb2 cb3 vddl drvb polb dlb comparator
-xdrva drva ga wa vcl vout 0 driver
-xdrvb drvb gb wb vcl vout 0 driver
-xlogic vddl 0 dla dlb act18 pola polb ca0 ca1 ca2 ca3 cb0 cb1 cb2 cb3 logic_cosim
-iba iba 0 5u
-ibb ibb 0 5u
-vvddl vddl 0 {vdd}
-vact vact 0 pwl(0 0 5n 0 6n 3.3)
-vact18 act18 0 pwl(0 0 5n 0 6n {vdd})
-* VOUT held at 3.3 V (1 nF on-chip decap and its ESR as in the top level), +dvo and -dvo in the last two segments
+xola wa vcl vout 0 vgla onlevel
+xolb wb vcl vout 0 vglb onlevel
+* ---- comparators and drivers: behavioural stand-in until the transistor comparator and driver are in ----
+.include blocks/standin_ctl.spice
+* ---- end of stand-in ----
+vact vact 0 3.3
 vo vout 0 pwl(0 3.3 {t_hold+2*t_seg} 3.3 {t_hold+2*t_seg+1n} {3.3+dvo} {t_hold+3*t_seg} {3.3+dvo}
 + {t_hold+3*t_seg+1n} {3.3-dvo})
-* integrator on the low-passed output current: d(vint)/dt = (iload - <I>)/(20 mA * 0.5 us), frozen at t_hold
+* operating point: from the preset vcl0 (per amplitude and load), an integrator moves vcl until the output current,
+* low-passed over 300 ns, is iload: d(vint)/dt = 0.5 V/us * tanh(error / (iload/4 + 0.2 mA)) (a settling time that
+* scales with the load, not with the stage gain, which spans 20:1), frozen at t_hold; then vcl +dvcl, -dvcl
 bif ifo 0 v=i(vo)
 rif ifo ifl 1k
-cif ifl 0 50p
+cif ifl 0 300p
 cint vint 0 1p
-bint 0 vint i={(time < t_hold) ? 1p*(iload - v(ifl))/(20m*0.5u) : 0}
+bint 0 vint i={(time < t_hold) ? 1p*0.5e6*tanh((iload - v(ifl))/(0.25*iload + 0.2m)) : 0}
 rint vint 0 1e15
-.ic v(vint)=1.2 v(ifl)={iload}
+.ic v(vint)={vcl0} v(ifl)={iload} v(wa)=3.3 v(wb)=3.3 v(ga)=3.3 v(gb)=3.3 v(vgla)=3.3 v(vglb)=3.3
 vstep vs 0 pwl(0 0 {t_hold} 0 {t_hold+1n} {dvcl} {t_hold+t_seg} {dvcl} {t_hold+t_seg+1n} {-dvcl}
 + {t_hold+2*t_seg} {-dvcl} {t_hold+2*t_seg+1n} 0)
-bvcl vcl 0 v=max(0, min(3.3, v(vint) + v(vs)))
-* ---------------- part 2: the loop in .ac
+bvcl vcl 0 v=max(0.3, min(2.7, v(vint) + v(vs)))
+* ---------------- part 2: the loop in .ac, broken at vcl (1 MH choke keeps the operating point)
 xea vo2 0 vref ib_ea vo2 vcl_ea erramp
 iea ib_ea 0 5u
 vvref vref 0 {vref}
-xld1 0 gl1 vo2 vcl_ea vo2 0 driver
-xld2 0 gl2 vo2 vcl_ea vo2 0 driver
+xld1 vo2 vcl_ea vo2 0 gl1 onlevel
+xld2 vo2 vcl_ea vo2 0 gl2 onlevel
 lbrk vcl_ea vcl_br 1meg
 cinj vcl_br inj 1
 vinj inj 0 dc 0 ac 1
-apade vcl_br vcl_d pade
-.model pade s_xfer(in_offset=0 gain=1 num_coeff=[{(0.5/fc)**2/12} {-0.25/fc} 1]
-+ den_coeff=[{(0.5/fc)**2/12} {0.25/fc} 1] int_ic=[0 0] denormalized_freq=1)
+* half a carrier period T of transport delay, 2nd-order Pade all-pass (1 - sT/2 + (sT)^2/12)/(1 + sT/2 + (sT)^2/12),
+* built as the input less twice the resistor voltage of a series RLC with RC = T/2, LC = T^2/12 (linear at DC and in .ac)
+epin pin 0 vcl_br 0 1
+lpd pin pl {(0.5/fc)**2/12/1n}
+cpd pl pr 1n
+rpd pr 0 {0.25/fc/1n}
+bpd vcl_d 0 v = v(vcl_br) - 2*v(pr)
 bps 0 vo2 i=iop + gm_ps*(v(vcl_d) - vcl_op) - go_ps*(v(vo2) - 3.3)
+* keeps the operating point off the unpowered solution (vo2 <= 0, amplifier off, stage off); no current above 3.0 V
+bkeep 0 vo2 i=0.1*max(0, 3.0 - v(vo2))
 cdc2 vo2 ndc2 1n
 rdc2 ndc2 0 0.3
 lbw2 vo2 vl2 {lbond}
 cld2 vl2 0 {cload}
 rld2 vl2 0 {3.3/iload}
+* the act level shifter in the bridge starts decided (tie off): a metastable latch at the operating point corrupts the .ac
+.nodeset v(xbr.tga)=3.3 v(xbr.tgb)=3.3 v(xbr.xa)=0 v(xbr.xb)=0 v(vo2)=3.3 v(vcl_ea)={vcl0} v(vcl_br)={vcl0}
+.options method=gear reltol=3e-3
 .save v(vcl) v(vint) i(vo) v(ac1) v(ac2) v(vcl_ea) v(vcl_br) v(vo2)
 .control
-tran 0.5n 3.6u 0 2n
 let per = 1/fcv
-let w = floor(0.25u/per)*per
+let w = navv*per
 let a0 = tholdv - w
 let a1 = tholdv + tsegv - w
 let b1 = tholdv + tsegv
@@ -80,6 +77,7 @@ let a3 = tholdv + 3*tsegv - w
 let b3 = tholdv + 3*tsegv
 let a4 = tholdv + 4*tsegv - w
 let b4 = tholdv + 4*tsegv
+tran 0.2n $&b4 0 1n
 meas tran i0 avg i(vo) from=$&a0 to=$&tholdv
 meas tran ip avg i(vo) from=$&a1 to=$&b1
 meas tran im avg i(vo) from=$&a2 to=$&b2
@@ -94,11 +92,13 @@ let gm_ps_ma_v = 1000*gm
 let go_ps_ms = 1000*go
 let iout_op_ma = 1000*i0
 let vac_max = max(vac1, vac2)
-print gm_ps_ma_v go_ps_ms iout_op_ma vac_max
+print gm_ps_ma_v go_ps_ms iout_op_ma vcl_op_v vac_max
 alterparam gm_ps = $&gm
 alterparam go_ps = $&go
 alterparam vcl_op = $&vcl_op_v
 alterparam iop = $&i0
+alterparam coil_on = 0
+alterparam sw_tran = 0
 reset
 ac dec 40 1e3 1e8
 let lg = -v(vcl_ea)/v(vcl_br)
@@ -107,6 +107,6 @@ let lgph = 180/pi*cph(lg)
 meas ac fc_loop_hz when lgdb=0 fall=1
 meas ac ph_c find lgph at=fc_loop_hz
 let pm_deg = 180 + ph_c
-print pm_deg
+print fc_loop_hz pm_deg
 .endc
 .end

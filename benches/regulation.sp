@@ -1,30 +1,26 @@
-* regulation: output window and control current (specification, section 3: regulation.*)
-*
-* The whole circuit in the bench environment at {amp}, {iload}, {fc}, from a steady-state start (VOUT and VLOAD at
-* 3.3 V, the coil at rest, the detector's outputs held low for the operating point so that the trim reset is
-* released at the start). Simulated time (review finding R10): 4 us at 14 MHz, 6 us at 6 MHz. tools/measure.py
-* finds the settled window (both codes settled, 1-us mean of v(VLOAD) moved < 5 mV over the previous us, at least
-* 1 us and 6 cycles) and prints vout_min, vout_max, iq_ua (the control current over the window) and vac_max.
+* regulation: output window and control current
 .param amp=3.8 fc=14e6 iload=20e-3 vdd=1.8 vref=1.2 lcoil=20e-9 qcoil=30 lbond=1e-9 cload=100e-9
-.param tstop={fc > 1e7 ? 4e-6 : 6e-6}
+.param vcl_pre={0.9 + 0.9*iload/20e-3}   $ vcl at the operating point, from the stage's current against vcl (onlevel)
+.param tstop=3.2u   $ the definition's floor: codes settled, 1 us of settling of the 1-us mean, a 1-us window
 .csparam fcv={fc}
-.include env.spice
-.include probes.spice
-.include ../analog/maprex.spice
-xcar ac1 ac2 carrier
-xdut ac1 ac2 vout vctl vddl vref 0 maprex
-vpctl vout vctl 0
-vvddl vddl 0 {vdd}
-vvref vref 0 {vref}
-lbw vout vload {lbond}
-cld vload 0 {cload}
-vil vload nl 0
+.csparam vclv={vcl_pre}
+.csparam tstopv={tstop}
+.include whole.spice
 rld nl 0 {3.3/iload}
-.ic v(vout)=3.3 v(vload)=3.3 v(xdut.act)=0 v(xdut.act18)=0
+.ic v(vout)=3.3 v(vload)=3.3 v(ac1)=0.5 v(ac2)=0.5 v(xdut.act)=3.3 v(xdut.act18)=0 v(xdut.xcore.vcl)={vcl_pre}
+.save v(xdut.xcore.vcl) v(xdut.xbias.vn)
 .tran 0.5n {tstop} 0 2n
 .control
 run
 write regulation.raw
 echo "fc = $&fcv" > regulation.txt
+echo "start v(vout) 3.3 0.05 0" >> regulation.txt
+echo "start v(vout) 3.3 0.05 50" >> regulation.txt
+echo "start v(xdut.xcore.vcl) $&vclv 0.1 50" >> regulation.txt
+echo "start v(xdut.ga) 3.3 0.1 0" >> regulation.txt
+echo "start v(xdut.gb) 3.3 0.1 0" >> regulation.txt
+let sim_us = 1e6*tstopv
+print sim_us
+shell $ROOT/tools/cpu_seconds.sh
 .endc
 .end

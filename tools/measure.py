@@ -403,7 +403,39 @@ def measure_startup(w, fc):
             break
     if active is None:
         raise MeasureError("no carrier cycle in which both switches were turned on by their comparators")
-    return {"active_us": 1e6 * active, "chatter": chatter, "act_rise_us": 1e6 * first, "vac_max": vac_max(w)}
+    figures = {"active_us": 1e6 * active, "chatter": chatter, "act_rise_us": 1e6 * first, "vac_max": vac_max(w)}
+    figures.update(handover_climb(w, period, first))
+    return figures
+
+
+def handover_climb(w, period, act_rise):
+    """The climb after the hand-over (review finding R22; the project's rows at 5.0 V): ipk_ratio, the largest
+    per-cycle peak switch current after act rose over the regulated peak (the median per-cycle peak of the run's
+    last microsecond); vload_peak, the highest v(VLOAD) after act rose; rev_pct_climb, 100 * the largest Qr/Qf of the
+    cycles after act rose in which the switch carried forward charge (printed, no limit)."""
+    t = w.t
+    if t[-1] - act_rise < 1e-6 + 2 * period:
+        raise MeasureError("the run ends less than 1 us after act rose: no regulated peak to compare the climb with")
+    ia, ib = w["isw_a"], w["isw_b"]
+    peaks, ends = [], []
+    start = act_rise
+    while start + period <= t[-1] + 1e-15:
+        inside = (t >= start) & (t <= start + period)
+        if np.any(inside):
+            peaks.append(float(max(np.max(ia[inside]), np.max(ib[inside]))))
+            ends.append(start + period)
+        start += period
+    peaks, ends = np.array(peaks), np.array(ends)
+    regulated = float(np.median(peaks[ends >= t[-1] - 1e-6]))
+    if regulated <= 0:
+        raise MeasureError("no forward switch current in the run's last microsecond: no regulated peak")
+    cycles = [c for c in cycle_charges(t, ia, ib) + cycle_charges(t, ib, ia) if c[0] >= act_rise]
+    qf_typ = float(np.median([c[2] for c in cycles])) if cycles else 0.0
+    forward = [(c[3] / c[2]) for c in cycles if c[2] > 0.1 * qf_typ > 0]
+    after = t >= act_rise
+    return {"ipk_ratio": float(np.max(peaks)) / regulated, "ipk_regulated_ma": 1e3 * regulated,
+            "vload_peak": float(np.max(w["vload"][after])),
+            **({"rev_pct_climb": 100.0 * max(forward)} if forward else {})}
 
 
 def measure_passive(w, fc):
