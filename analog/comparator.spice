@@ -1,21 +1,25 @@
 * comparator: common-gate turn-off and turn-on comparator of one channel, trimmed turn-off advance
-.subckt comparator inp inn vout gnd ibias en c0 c1 c2 c3 vddl drv pol dl w
+.subckt comparator inp inn vout gnd ibias en c0 c1 c2 c3 vddl drv pol dl w wk
 * ---- bias: 5 uA in; sinks 10x (M1 side) and 5x (M2 side) the diode, fed ~0.3 uA asleep, +10 uA awake ----
 XMPB ibias ibias vout vout sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.3 as=2.3 pd=17 ps=17          $ 5 uA diode, L=2 unit of the PMOS mirrors
 XMPL vbn ibias vout vout sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=2 ad=0.15 as=0.15 pd=2 ps=2          $ ~0.3 uA asleep -> ~3 uA in M1's branch
 XMPH hb ibias vout vout sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 ad=4.6 as=4.6 pd=33 ps=33            $ 10 uA awake -> ~100 uA in M1's branch, ~50 uA in M2's
 XMW1 vbn aib hb vout sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6           $ awake while AC_x is high (wake ~1.7 V below VOUT)
 XMW2 vbn rcn hb vout sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6           $ awake until the polarity sample (qd high)
+XMK1 nwk wk hb vout sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6           $ awake from the other channel's turn-off (wk falling) ...
+XMK2 vbn wkd nwk vout sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6          $ ... for ~5 ns, until AC_x wakes it (aib)
+XIW wk wkd vout gnd lcmp_inv wn=0.42 wp=0.42 l=3                                                     $ wkd = !wk with a slow rise: the wake pulse
+XCW wkd gnd sky130_fd_pr__cap_mim_m3_1 w=3 l=3                                                       $ ~20 fF: sets the ~5 ns pulse with the 0.42/3 pull-up
 XCK ai vbn sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5                                                    $ ~25 fF: the wake edge of ai lifts vbn at once (bias up sooner)
 XMNB vbn vbn gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=5.2 ps=5.2           $ bias diode, 1/10 of each sink
 * ---- input stage: common gate, M1 from inp, M2 diode from inn, both in the switch's well; gain node d1 ----
 XR1 inp s1 gnd sky130_fd_pr__res_high_po w=1 l=6                                                    $ 2.3 kohm: LSB = R1 x 5 uA
-XCF inp s1 sky130_fd_pr__cap_mim_m3_1 w=20 l=20                                                      $ 0.8 pF across R1: lead tau R1*CF*gmR1/(1+gmR1) ~1 ns
+XCF inp s1 sky130_fd_pr__cap_mim_m3_1 w=25 l=25                                                      $ 1.25 pF across R1: the lead term (v + tau dv/dt), tau ~R1*CF*gmR1/(1+gmR1)
 XR2 inn s2 gnd sky130_fd_pr__res_high_po w=1 l=12                                                   $ 2 x R1 at half the current: same drop, code 0 at zero offset
-XM1 d1 vg s1 w sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 nf=4 ad=7.3 as=7.3 pd=54 ps=54                $ input device, ~100 uA awake; L=1 for low DIBL; W 2.5 x M2 at 2 x its current centres code 0 (d1 trips ~0.6 V below its clamp)
+XM1 d1 vg s1 w sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 nf=4 ad=7.3 as=7.3 pd=54 ps=54                $ input device, ~100 uA awake; L=1 for low DIBL; W 2.5 x M2 at 2 x its current (with MS1 below) centres code 0
 XM2 vg vg s2 w sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 nf=2 ad=2.9 as=2.9 pd=23 ps=23                $ diode of the pair at half M1's current and width (same density)
 XMS2 vg vbn gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=21 ps=21               $ 5x diode: 2.5 / 50 uA
-XMS1 d1 vbn gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 nf=2 ad=2.9 as=2.9 pd=23 ps=23            $ M1's sink: d1 falls when I(M1) < I(M2)
+XMS1 d1 vbn gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=19.3 l=1 nf=2 ad=2.8 as=2.8 pd=22 ps=22            $ M1's sink, ~97 uA awake: 3.5 % under 2 x MS2 for the clamp current left at the trip (code 0 at zero offset)
 * ---- offsets: lead on s2 while armed/blanking, code DAC on s1 while on after blanking ----
 XML s2 vbn nl gnd sky130_fd_pr__nfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.6 ps=6.6             $ ~15 uA awake: turn-on lead R2 x 15 uA ~70 mV
 XMLE nl ens nl2 gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6           $ lead only while enabled ...
@@ -34,26 +38,33 @@ XMDQ nc2 qd gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=24 l=0.5 nf=2 ad=3.5 as=3.5 p
 XMA inp vout ai gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4        $ limits the sensed AC_x to vout - Vtn
 XIA ai aib vout gnd lcmp_inv wn=1 wp=0.42                                                          $ aib low when AC_x > ~1.5 V: wake, and no release above
 * ---- path: d1 -> MR (PMOS common source, reads by its gate: R11) -> NOR with the lock -> drv ----
-XMCL ncl vg d1 d1 sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=13 ps=13              $ clamp d1 ~|Vtp| above vg (own well, no body effect): M1 stays saturated while on, so the lead cap keeps working
+XMQ1 q1 q1 vout vout sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=9.2 ps=9.2            $ replica of MR at its trip density (1 uA/um): q1 = MR's trip level at every corner
+XMQ2 q2 q2 q1 q1 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=2.9 pd=23 ps=23           $ one Vsg lower at 0.2 uA/um (own well): sets the clamp's gate
+XMQS q2 vbn gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=1 ad=0.24 as=0.24 pd=2.3 ps=2.3          $ ~4 uA awake (0.42 of the bias diode)
+XMCL ncl q2 d1 d1 sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=21 ps=21             $ clamp d1 at q2 + Vsg: denser than MQ2 from ~2 uA, so d1 rests tens of mV above MR's trip, ~0.3 V at 80 uA (M1 stays saturated)
 XMCS ncl vbn gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 nf=2 ad=2.3 as=2.3 pd=19 ps=19        $ clamp current limited to ~80 uA awake: holds d1 from ~0.25 V above the threshold (saturated 5.0 V case)
-XMR n1 d1 vout vout sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=21 ps=21              $ reads d1 by its gate (R11): n1 high once d1 < vout - |Vtp|
+XMR n1 d1 vout vout sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=2.9 pd=23 ps=23              $ reads d1 by its gate (R11); 20 um: n1 rises with ~0.2 V less of d1 below the trip
 XMRS n1 vbn nrs gnd sky130_fd_pr__nfet_g5v0d10v5 w=12 l=1 nf=2 ad=1.74 as=1.74 pd=13 ps=13         $ 60 uA awake pulls n1 low on turn-on ...
 XMRQ nrs qn gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=9.2 ps=9.2           $ ... only while off: no fight with MR at turn-off
 XMB1 n1 drv nb gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=5.2 ps=5.2              $ blanking: n1 held low from turn-on ...
 XMB2 nb rcn gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=5.2 ps=5.2             $ ... until qd (~3 ns): no turn-off on the turn-on ring
-XMRK n1 vbn gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=5.2 ps=5.2             $ 10 uA keeps n1 low while on; no bias: n1 stays high, drv low
+XMRK n1 vbn gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=9.2 ps=9.2             $ 20 uA keeps n1 low while on (MR's trip current); no bias: n1 stays high, drv low
 XNO n1 x drv vout gnd lcmp_nor2 wn=3 wp=10                                                         $ drv = !n1 & !x; x = lock after turn-off or en low
 * ---- state beside the path ----
 XIQ drv qn vout gnd lcmp_inv wn=0.42 wp=0.84                                                       $ qn = !drv
 XRQ qn rcn gnd sky130_fd_pr__res_high_po w=0.35 l=100                                              $ 100 kohm of the ~3 ns delay
 XCQ rcn gnd sky130_fd_pr__cap_mim_m3_1 w=4 l=4                                                      $ ~32 fF: qd ~3 ns after drv (blanking, polarity window)
 XIQ2 rcn qd vout gnd lcmp_inv wn=0.42 wp=0.84                                                      $ qd = drv delayed
-XEN qd qn x ens vout gnd lcmp_aoi21 wn=0.84 wp=1.68                                                $ ens = !(qd & !drv | x): turn-off after blanking locks
-XLX aib ens en x vout gnd lcmp_nor2e wn=1 wp=3                                                     $ x = !(release | ens) | !en: lock until AC_x falls below ~1.5 V
+XEN qd qn x ens vout gnd lcmp_aoi21 wn=1.68 wp=1.68                                                $ ens = !(qd & !drv | x): turn-off after blanking locks; 1.68 um pull-downs: ens falls in ~0.1 ns
+XLX aib ens en x vout gnd lcmp_nor2e wn=1 wp=6                                                     $ x = !(release | ens) | !en: lock until AC_x falls below ~1.5 V; 6 um series pull-up: x is up before n1 can fall back
 * ---- polarity: n1 sampled through the window qd & !drv, kept in the VDDL domain ----
-XPS1 n1 qd pm gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.3 ps=2.3          $ window pass ...
-XPS2 pm qn px gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.3 ps=2.3          $ ... open while qd & !drv
-XIP px pol vddl gnd lcmp_inv wn=0.84 wp=1.68                                                       $ pol high = AC_x > VOUT after turn-off = early
+XIN n1 n1b vout gnd lcmp_inv wn=0.42 wp=0.84                                                      $ n1b high = AC_x above VOUT (DAC off in the window)
+XIQ3 rcn qe vout gnd lcmp_inv wn=1 wp=0.42                                                         $ qe = !rcn at a low trip: the polarity window closes ~2 ns after drv, before the AC node's ring returns
+XPS1 px n1b pa gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.3 ps=2.3          $ set "early" (px low) on the first excursion above VOUT ...
+XPS2 pa qe pb gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.3 ps=2.3           $ ... inside the window qe & qn ...
+XPS3 pb qn gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.3 ps=2.3          $ ... only: the ring's later half cannot undo it
+XPR px qn vddl vddl sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4         $ "late" (px high) while on; off (gate above vddl) after turn-off
+XIP px pol vddl gnd lcmp_inv wn=0.84 wp=1.68                                                       $ pol high = AC_x rose above VOUT after turn-off = early
 XIK pol px vddl gnd lcmp_inv wn=0.42 wp=0.42 l=2                                                   $ weak keeper, overridden through the window
 XID qn dl vddl gnd lcmp_inv wn=0.84 wp=1.68                                                        $ dl = drv at VDDL levels
 .ends comparator

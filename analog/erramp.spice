@@ -34,18 +34,19 @@ XMN2 vcl   vnc   yb   gnd  sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=1 $ NMOS casc
 XMM1 ya    xa    gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 nf=1 $ bottom mirror (low-voltage cascode), 3.75 uA; Vds ~0.2 V
 XMM2 yb    xa    gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 nf=1 $ bottom mirror output; vcl min ~Vds + Vdsat(XMN2) ~0.3 V
 * ---- type-II network ----
-XRZ  vcl   rz    gnd sky130_fd_pr__res_high_po w=0.35 l=199.8 $ Rz = 200 kohm (l = (Rz - 963)/997 um)
-XCC  rz    gnd   sky130_fd_pr__cap_mim_m3_1 w=100 l=100     $ Cc ~20 pF: zero ~40 kHz with Rz, below the lowest crossover (~65 kHz, 3.8 V 6 MHz 0.5 mA)
+XRZ  vcl   rz    gnd sky130_fd_pr__res_high_po w=0.35 l=269.9 $ Rz = 270 kohm (l = (Rz - 963)/997 um): crossover ~0.15-0.7 MHz over stage gains 14-70 mA/V
+XCC  rz    gnd   sky130_fd_pr__cap_mim_m3_1 w=100 l=100     $ Cc ~20 pF: zero ~29 kHz with Rz, below fc/5 at the lowest crossover of the light-load points
 * ---- entry into active mode: en low holds vcl at the bottom of its range (no drive) and the target on the divided vout ----
 XIEP enb   en    vout vout sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 $ en inverter (works from vout 2.1 V, ss -40 C)
 XIEN enb   en    gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
-XMEN vcl   enb   hd   gnd  sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 $ en low: vcl and Cc on hd, just below the onlevel's onset (~0.9 V): zero drive, and no dead zone to slew through after en
-XMB4 hd    ibias vout vout sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 nf=1 $ 1/4 -> 1.25 uA into the hold diode
-XMDH hd    hd    gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 $ hold level: Vgs in weak inversion ~Vtn - 0.1 V, tracks the onlevel's V-I device; ~30 k against the OTA's few uA
+XMEN vcl   enb   hd   gnd  sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 $ en low: vcl and Cc on hd, a small limit: no dead zone to slew through after en
+XMB4 hd    ibias vout vout sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1 $ 1/8 -> 0.6 uA into the hold diode
+XMDH hd    hd    hs   gnd  sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 $ hold level: copy of the onlevel's linear V-I device at 0.6 uA (vcl ~1.0 V, limit ~15 mA, Vsg ~1.1 V): the switches conduct at once
+XRH  hs    gnd   gnd  sky130_fd_pr__res_high_po w=0.35 l=100  $ copy of the onlevel's 100 k
 XTGN vt    enb   vs   gnd  sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 $ en low: target = vs, so the OTA is balanced at hand-over
 XTGP vt    en    vs   vout sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 $ (pass gate: vs 0.76 V at vout 2.1 V)
-XRSS vref  vt    gnd  sky130_fd_pr__res_high_po w=0.35 l=5000  $ soft start: vt relaxes from vs to vref, tau = Rss*Css ~2 us; 5 M: <= 0.1 uA into the divider while en is low (vs kick < 10 mV)
-XCSS vt    gnd   sky130_fd_pr__cap_mim_m3_1 w=14 l=14         $ Css ~0.4 pF (+ ~0.1 pF of XMA's gate)
-* ---- ceiling: vcl <= v(d6) + Vsg; d6 = 5/11 vout = 1.5 V, so vcl <= ~2.5-2.7 V: the full-drive end of the onlevel ----
-XMCL gnd   d6    vcl  vcl  sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 $ clamp: sinks the OTA's 7.5 uA within ~0.1 V; Cc cannot charge past it
+XRSS vref  vt    gnd  sky130_fd_pr__res_high_po w=0.35 l=5000  $ soft start: vt relaxes from vs to vref, tau = Rss*Css ~6 us (VOUT climbs ~0.15 V/us: ~2x the 10 mA load at 5.0 V); 5 M: <= 0.1 uA into the divider while en is low (vs kick < 10 mV)
+XCSS vt    gnd   sky130_fd_pr__cap_mim_m3_1 w=24 l=24         $ Css ~1.2 pF (+ ~0.1 pF of XMA's gate)
+* ---- ceiling: vcl <= v(d5) + Vsg; d5 = 6/11 vout = 1.8 V, so vcl <= ~2.8 V: past the full-drive end of the onlevel (~2.4 V) ----
+XMCL gnd   d5    vcl  vcl  sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 $ clamp: sinks the OTA's 7.5 uA within ~0.1 V; Cc cannot charge past it
 .ends erramp

@@ -1,14 +1,4 @@
-* Maprex trim logic as a d_cosim instance: rtl/maprex_trim.sv, wrapped by rtl/maprex_trim_cosim.sv and built by
-* Verilator through `ngspice vlnggen` into build/cosim/maprex_trim.so (`make cosim`).
-*
-* Ports: vddl gnd, the two decisions dla dlb, rst (= act18, active low: low resets both codes to 15), the two
-* polarities pola polb, and the codes ca0..ca3 (channel A) and cb0..cb3 (channel B), bit 3 the MSB.
-*
-* The bridges sit at VDDL levels. Inputs switch at half of the corner's VDDL (vdd is the logic supply, a parameter
-* of every corner); the 0.3 ns of each input bridge stands for the routed logic's input path and the flop's
-* clock-to-output at 1.8 V (with the 0.2 ns output delay of d_cosim, which also keeps XSPICE from scheduling an
-* output in the past), and the codes leave through 0.2 ns edges scaled to v(vddl), as a standard-cell output
-* into the comparators' DAC switches would. d_cosim lists its vectors most significant bit first.
+* logic_cosim: the trim logic (rtl/maprex_trim.sv) in d_cosim through Verilator, with VDDL-level bridges
 .subckt logic_cosim vddl gnd dla dlb rst pola polb ca0 ca1 ca2 ca3 cb0 cb1 cb2 cb3
 aadc [polb pola dlb dla rst] [d_polb d_pola d_dlb d_dla d_rst] lc_adc
 .model lc_adc adc_bridge (in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=0.3n fall_delay=0.3n)

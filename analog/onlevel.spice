@@ -1,31 +1,38 @@
-* onlevel: on-level rail vgl = w - Vsg of a 1/10000 replica of the high-side switch at Iref(vcl) (Maprex)
+* onlevel: on-level rail vgl = w - Vsg of a 1/5000 replica of the high-side switch at Ilim/5000, full drive at the top (Maprex)
 .subckt onlevel w vcl vout gnd vgl
-* ---- vcl -> current: Iv = (vcl - Vgs)/Rs in the vout domain, mirrored x4 into the replica chain ----
-XMI  d1  vcl  ri   gnd  sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2     $ V-I device; gate is the whole load on vcl (~10 fF)
-XRS  ri  gnd  gnd  sky130_fd_pr__res_high_po w=0.35 l=200        $ Rs ~200 k: Iv 0..3 uA over vcl ~0.9..1.6 V, linear (stage gain flat)
-XMP1 d1  d1   vout vout sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2     $ mirror diode; L=2 for matching at 10 nA..3 uA
-XMP2 d2  d1   vout vout sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2     $ 1:1 copy
-XMN1 d2  d2   gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2     $ NMOS diode
-XMN2 r2  d2   gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 m=4 $ x4 sink at r2: Iref = 4 Iv, compliance ~0.2 V leaves the chain its headroom
-* ---- replica chain from w: MR1 sets the on-level, MR2 shifts it down by the follower's Vsg ----
-XMR1 r1  r1   w    w    sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 $ replica: switch 5000/0.5 -> N = 10000, Iref 12 uA = 120 mA limit
-XMR2 r2  r2   r1   w    sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 $ copy of MF at equal density; well on w as MF's: same Vsb (= Vsg of the replica), no well cap on r1
-XCR2 r2  w    sky130_fd_pr__cap_mim_m3_1 w=16 l=16              $ ~0.5 pF: r2 follows w's swing (5 V peaks) at once, so the follower does not chase a lagging r2
-XRLK w   r2   gnd  sky130_fd_pr__res_high_po w=0.35 l=2000       $ ~2 M: Iref = 0 puts r2 on w, so vgl = w (switch truly off)
-* ---- follower: sinks the switch gate's charge, biased by a copy of the replica current ----
-XMB  vgl r1   w    w    sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 $ follower bias = replica current (static draw ~2 Iref from w)
-XMF  x   r2   vgl  w    sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 ad=29 as=29 pd=201 ps=201 $ source follower; its current above ~40 uA lifts x
-XRX  x   gnd  gnd  sky130_fd_pr__res_high_po w=0.35 l=20         $ 20 k: x stays below Vtn at the static follower current (M2 off)
-XM2  vgl x    gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 ad=29 as=29 pd=201 ps=201 $ booster: sinks the gate's charge at turn-on (tens of mA), off at rest
-XRPU w   vgl  gnd  sky130_fd_pr__res_high_po w=0.35 l=2000       $ ~2 M: holds vgl on w at the bottom of vcl (follower off)
-XCGL vgl w    sky130_fd_pr__cap_mim_m3_1 w=140 l=140            $ ~40 pF reservoir to w: the gate (~10 pF in inversion) moves vgl by ~1/5 of Vsg at turn-on
-* ---- full drive above the limit range: MG sinks I_G(vcl) from vgl; per cycle the gate brings Cg*(w - vgl) into vgl, so
-* ---- the on-level settles where Cg*f*Vsg = I_G, down to vgl = 0 (switch fully on), with no step in the stage gain ----
-XMI2 d3  vcl  sg   gnd  sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2     $ second V-I device, threshold raised by XROF
-XRS2 sg  gnd  gnd  sky130_fd_pr__res_high_po w=0.35 l=300        $ 300 k: with XROF, sg ~0.27 vout at rest: I_G starts at vcl ~1.7 V
-XROF vout sg  gnd  sky130_fd_pr__res_high_po w=0.35 l=800        $ 800 k offset feed (~3 uA static from vout)
-XMP3 d3  d3   vout vout sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2     $ mirror diode
-XMP4 d4  d3   vout vout sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2     $ 1:1 copy
-XMN3 d4  d4   gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 $ NMOS diode of the full-drive sink
-XMG  vgl d4   gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=320 l=0.5 nf=4 ad=92.8 as=92.8 pd=642 ps=642 $ x640: I_G to ~2 mA, past the gate charge rate at 14 MHz (~0.5 mA): triode at vgl ~0
+XMI  d1  vcl  ri   gnd  sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2     $ V-I device of the linear segment; with XMA's and XMI2's gates the whole load on vcl (~60 fF)
+XRS  ri  gnd  gnd  sky130_fd_pr__res_high_po w=0.35 l=100        $ 100 k: 10 uA/V above vcl ~0.9 V -> 100 mA/V of limit, the 20 mA points
+XMA  d1  vcl  t    gnd  sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1     $ light-load segment: pair against v1 adds up to 3 uA (30 mA of limit) over ~0.2 V: ~3x the slope where the light-load points sit
+XMAR vout v1  t    gnd  sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1     $ reference side of the pair, separate instance
+XMT  t   nb   gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=3 l=4     $ tail 3 uA (1.5 x the bias diode)
+XMTD nb  nb   gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4     $ bias diode, ~2 uA
+XRB  vout nb  gnd  sky130_fd_pr__res_high_po w=0.35 l=1200       $ 1.2 M from vout: ~2 uA
+XRV1 vout v1  gnd  sky130_fd_pr__res_high_po w=0.35 l=700        $ v1 = 0.3 vout = 1.0 V: the pair's centre, where the light-load points sit (vcl 0.95-1.1 V)
+XRV2 v1  gnd  gnd  sky130_fd_pr__res_high_po w=0.35 l=300        $ 1 M in all: 3.3 uA
+XMI2 d1  vcl  m2   gnd  sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1    $ V-I device of the steep segment
+XMO2 m2  m2   s2   gnd  sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1    $ diode: onset one Vgs higher, vcl ~1.6 V (limit ~75 mA)
+XRS2 s2  gnd  gnd  sky130_fd_pr__res_high_po w=0.35 l=10         $ 11 k: ~90 uA/V -> ~0.9 A/V of limit, where the 3.8 V, 20 mA points sit in triode
+XMP1 d1  d1   vout vout sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2     $ mirror diode of the sum Iv of the three segments (up to ~35 uA)
+XMP2 d2  d1   vout vout sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2     $ 1:1 copy into the NMOS side
+XMN1 d2  d2   gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2     $ NMOS diode; wide: Vdsat ~0.15 V at 30 uA for the sinks below
+XMN2 r2  d2   gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2     $ Iref into the booster's reference chain; r2 works down to ~0.15 V
+XMN4 vgl d2   gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2   $ 2 Iref out of the level diode; compliance ~0.15 V: Vsg up to w - 0.15
+XMR  vgl vgl  w    w    sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5   $ level diode, 1/5000 of the switch at 2 Iref: limit 10000 Iref
+XRPU w   vgl  gnd  sky130_fd_pr__res_high_po w=0.35 l=2000       $ ~2 M: vgl = w (switch off) with no Iref
+XCGL vgl w    sky130_fd_pr__cap_mim_m3_1 w=140 l=140            $ ~40 pF reservoir to w: the gate (~8 pF) moves vgl by ~1/6 of Vsg at turn-on
+XMR1 r1  r1   w    w    sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 $ reference replica at the level diode's density (Iref)
+XCR1 r1  w    sky130_fd_pr__cap_mim_m3_1 w=8 l=8                $ ~0.13 pF: r1 follows w's swing
+XMR2 r2  r2   r1   r1   sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 $ shift r1 down by MF's Vsg at MF's density (MF rests at Iref); own well on its source: no body effect, r2 above the sink's compliance up to Vsg ~w - 1
+XCR2 r2  w    sky130_fd_pr__cap_mim_m3_1 w=23 l=23              $ ~1 pF: r2 follows w, and holds against MF's gate coupling from vgl
+XMF  x   r2   vgl  vgl  sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 ad=29 as=29 pd=201 ps=201 $ sense: conducts once the gate's charge lifts vgl above r1 (x16 per 0.1 V in weak inversion); own well on vgl as XMR2's on r1
+XRX  x   gnd  gnd  sky130_fd_pr__res_high_po w=0.35 l=20         $ 20 k: x below Vtn at rest (Iref <= 27 uA), booster on from ~60 uA in MF; ~5 ns to release XMB
+XMB  vgl x    gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 ad=29 as=29 pd=201 ps=201 $ booster: sinks the gate's charge at turn-on (mA), off at rest
+XMP3 d3  d1   vout vout sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2     $ copy of Iv into the full-drive threshold
+XRTH d3  gnd  gnd  sky130_fd_pr__res_high_po w=0.35 l=34         $ 35 k: takes the first ~21 uA (limit ~210 mA, vcl ~2.25 V) below XMN3's Vgs
+XMN3 d3  d3   gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1     $ diode: carries Iv beyond the threshold
+XMG  vgl d3   gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=300 l=1 nf=3 ad=87 as=87 pd=602 ps=602 $ x300: I_G ~4 mA at the ceiling: clears the gate's ~0.5 V dump into vgl within a few ns (full drive while on); static draw bounded by the level diode (~0.13 mA)
+XMFB fb  vout w    w    sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2     $ amplitude sense: w peaks ~1.7 V above vout at 5.0 V (~10 uA into fb), <= 0.65 V at 3.8 V (off)
+XCFB fb  gnd  sky130_fd_pr__cap_mim_m3_1 w=22 l=22              $ ~1 pF: fb holds the peak over the cycle, charged within ~5 cycles
+XRFB fb  gnd  gnd  sky130_fd_pr__res_high_po w=0.35 l=2000       $ ~2 M: fb decays in ~2 us once the amplitude is low
+XMFS d3  fb   gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1     $ takes the full-drive sink's input at high amplitude: at 5.0 V the top stays the level diode's limit, full drive only where the switch works in triode
 .ends onlevel

@@ -1,16 +1,13 @@
-* Estimated wire loads between the core and the rest of the top level, until the core is drawn and extracted.
-* Gate lines: ~1 mm of metal 3/4 strap from each driver to the middle of its switch array (about 30 mohm/sq,
-* 20 um wide -> ~1.5 ohm; half of it seen at the middle of a distributed line -> 0.5 ohm, plus ~1 pF to ground).
-* Well feeds of the drivers: same length, 0.5 ohm. Logic lines to the trim logic: ~300 um of metal 2, ~30 fF.
+* wires: estimated loads between the core and the rest of the top level, until the core is drawn and extracted
 .subckt wires ga_c ga gb_c gb wa_c wa wb_c wb dla dlb pola polb gnd
-rga ga_c ga 0.5
-rgb gb_c gb 0.5
-cga ga_c gnd 1p
-cgb gb_c gnd 1p
-rwa wa_c wa 0.5
-rwb wb_c wb 0.5
-cdla dla gnd 30f
-cdlb dlb gnd 30f
-cpola pola gnd 30f
-cpolb polb gnd 30f
+rga ga_c ga 0.5   $ ~1 mm of metal 3/4 strap, 20 um wide (~1.5 ohm), seen at the middle of the switch array
+rgb gb_c gb 0.5   $ as rga
+cga ga_c gnd 1p   $ the strap's capacitance to ground
+cgb gb_c gnd 1p   $ as cga
+rwa wa_c wa 0.5   $ the drivers' well feeds, same length
+rwb wb_c wb 0.5   $ as rwa
+cdla dla gnd 30f  $ ~300 um of metal 2 to the trim logic
+cdlb dlb gnd 30f  $ as cdla
+cpola pola gnd 30f  $ as cdla
+cpolb polb gnd 30f  $ as cdla
 .ends wires

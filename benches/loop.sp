@@ -1,8 +1,9 @@
 * loop: phase margin and crossover of the error-amplifier loop (specification, section 3: loop.pm_deg; R7, R8)
 .param amp=3.8 fc=14e6 iload=20e-3 vdd=1.8 vref=1.2 lcoil=20e-9 qcoil=30 lbond=1e-9 cload=100e-9
 .param dvcl=60m dvo=50m gm_ps=10m go_ps=1m vcl_op=1.5 iop=20m
-.param vcl0={amp < 4.4 ? (iload > 5m ? 2.05 : 1.15) : (iload > 5m ? 1.37 : 0.97)}
-.param t_hold=3u t_seg={8/fc} nav=5
+.param vcl0={amp < 4.4 ? (iload > 5m ? (fc > 1e7 ? 2.28 : 2.14) : (fc > 1e7 ? 0.98 : 1.03)) : (iload > 5m ? (fc > 1e7 ? 1.88 : 1.25) : (fc > 1e7 ? 0.88 : 0.82))}
+.param nhold={fc > 1e7 ? 10 : 8} nseg={fc > 1e7 ? 5 : 4} nav=3
+.param t_hold={nhold/fc} t_seg={nseg/fc}
 .csparam fcv={fc}
 .csparam tholdv={t_hold}
 .csparam tsegv={t_seg}
@@ -11,22 +12,29 @@
 .csparam dvov={dvo}
 .include env.spice
 .include ../analog/bridge.spice
+.include ../analog/comparator.spice
+.include ../analog/driver.spice
 .include ../analog/onlevel.spice
 .include ../analog/erramp.spice
-* ---------------- part 1: the power stage with vcl forced, VOUT held at 3.3 V (then +dvo, -dvo)
+.include ../analog/logic_cosim.spice
+* ---------------- part 1: the power stage with vcl forced, VOUT held at 3.3 V (then -dvo)
 xcar ac1 ac2 carrier
 xbr ac1 ac2 vout 0 ga gb wa wb vact bridge
 xola wa vcl vout 0 vgla onlevel
 xolb wb vcl vout 0 vglb onlevel
-* ---- comparators and drivers: behavioural stand-in until the transistor comparator and driver are in ----
-.include blocks/standin_ctl.spice
-* ---- end of stand-in ----
+xcmpa ac1 vout vout 0 iba vact ca0 ca1 ca2 ca3 vddl drva pola dla wa comparator
+xcmpb ac2 vout vout 0 ibb vact cb0 cb1 cb2 cb3 vddl drvb polb dlb wb comparator
+xdrva drva ga wa vgla vout 0 driver
+xdrvb drvb gb wb vglb vout 0 driver
+xlog vddl 0 dla dlb rst pola polb ca0 ca1 ca2 ca3 cb0 cb1 cb2 cb3 logic_cosim
+iba iba 0 5u
+ibb ibb 0 5u
+vvddl vddl 0 {vdd}
+vrst rst 0 pwl(0 0 20n 0 21n {vdd})
 vact vact 0 3.3
-vo vout 0 pwl(0 3.3 {t_hold+2*t_seg} 3.3 {t_hold+2*t_seg+1n} {3.3+dvo} {t_hold+3*t_seg} {3.3+dvo}
-+ {t_hold+3*t_seg+1n} {3.3-dvo})
-* operating point: from the preset vcl0 (per amplitude and load), an integrator moves vcl until the output current,
-* low-passed over 300 ns, is iload: d(vint)/dt = 0.5 V/us * tanh(error / (iload/4 + 0.2 mA)) (a settling time that
-* scales with the load, not with the stage gain, which spans 20:1), frozen at t_hold; then vcl +dvcl, -dvcl
+vo vout 0 pwl(0 3.3 {t_hold+2*t_seg} 3.3 {t_hold+2*t_seg+1n} {3.3-dvo})
+* operating point: from the preset vcl0 (per amplitude, frequency and load), an integrator moves vcl until the output
+* current, low-passed over 300 ns, is iload: d(vint)/dt = 0.5 V/us * tanh(error / (iload/4 + 0.2 mA)); frozen at t_hold
 bif ifo 0 v=i(vo)
 rif ifo ifl 1k
 cif ifl 0 300p
@@ -36,7 +44,7 @@ rint vint 0 1e15
 .ic v(vint)={vcl0} v(ifl)={iload} v(wa)=3.3 v(wb)=3.3 v(ga)=3.3 v(gb)=3.3 v(vgla)=3.3 v(vglb)=3.3
 vstep vs 0 pwl(0 0 {t_hold} 0 {t_hold+1n} {dvcl} {t_hold+t_seg} {dvcl} {t_hold+t_seg+1n} {-dvcl}
 + {t_hold+2*t_seg} {-dvcl} {t_hold+2*t_seg+1n} 0)
-bvcl vcl 0 v=max(0.3, min(2.7, v(vint) + v(vs)))
+bvcl vcl 0 v=max(0.3, min(2.6, v(vint) + v(vs)))
 * ---------------- part 2: the loop in .ac, broken at vcl (1 MH choke keeps the operating point)
 xea vo2 0 vref ib_ea vo2 vcl_ea erramp
 iea ib_ea 0 5u
@@ -62,9 +70,8 @@ lbw2 vo2 vl2 {lbond}
 cld2 vl2 0 {cload}
 rld2 vl2 0 {3.3/iload}
 * the act level shifter in the bridge starts decided (tie off): a metastable latch at the operating point corrupts the .ac
-.nodeset v(xbr.tga)=3.3 v(xbr.tgb)=3.3 v(xbr.xa)=0 v(xbr.xb)=0 v(vo2)=3.3 v(vcl_ea)={vcl0} v(vcl_br)={vcl0}
-.options method=gear reltol=3e-3
-.save v(vcl) v(vint) i(vo) v(ac1) v(ac2) v(vcl_ea) v(vcl_br) v(vo2)
+.nodeset v(xbr.tga)=3.3 v(xbr.tgb)=3.3 v(xbr.xa)=0 v(xbr.xb)=0 v(xcmpa.px)={vdd} v(xcmpb.px)={vdd} v(pola)=0 v(polb)=0 v(vo2)=3.3 v(vcl_ea)={vcl0} v(vcl_br)={vcl0}
+.save v(vcl) v(vint) i(vo) v(ac1) v(ac2) v(vcl_ea) v(vcl_br) v(vo2) v(ca0) v(ca1) v(ca2) v(ca3) v(cb0) v(cb1) v(cb2) v(cb3)
 .control
 let per = 1/fcv
 let w = navv*per
@@ -75,19 +82,18 @@ let a2 = tholdv + 2*tsegv - w
 let b2 = tholdv + 2*tsegv
 let a3 = tholdv + 3*tsegv - w
 let b3 = tholdv + 3*tsegv
-let a4 = tholdv + 4*tsegv - w
-let b4 = tholdv + 4*tsegv
-tran 0.2n $&b4 0 1n
+tran 0.2n $&b3 0 1n
+let sim_us = 1e6*b3
 meas tran i0 avg i(vo) from=$&a0 to=$&tholdv
 meas tran ip avg i(vo) from=$&a1 to=$&b1
 meas tran im avg i(vo) from=$&a2 to=$&b2
-meas tran iup avg i(vo) from=$&a3 to=$&b3
-meas tran idn avg i(vo) from=$&a4 to=$&b4
+meas tran idn avg i(vo) from=$&a3 to=$&b3
 meas tran vcl_op_v find v(vint) at=$&tholdv
 meas tran vac1 max v(ac1)
 meas tran vac2 max v(ac2)
+meas tran code_a avg v(ca3) from=$&a0 to=$&tholdv
 let gm = (ip - im)/(2*dvclv)
-let go = (idn - iup)/(2*dvov)
+let go = (idn - i0)/dvov
 let gm_ps_ma_v = 1000*gm
 let go_ps_ms = 1000*go
 let iout_op_ma = 1000*i0
@@ -98,7 +104,6 @@ alterparam go_ps = $&go
 alterparam vcl_op = $&vcl_op_v
 alterparam iop = $&i0
 alterparam coil_on = 0
-alterparam sw_tran = 0
 reset
 ac dec 40 1e3 1e8
 let lg = -v(vcl_ea)/v(vcl_br)
@@ -106,7 +111,9 @@ let lgdb = db(lg)
 let lgph = 180/pi*cph(lg)
 meas ac fc_loop_hz when lgdb=0 fall=1
 meas ac ph_c find lgph at=fc_loop_hz
-let pm_deg = 180 + ph_c
+let pm_deg = 180 + ph_c - 360*floor(ph_c/360 + 0.5)
 print fc_loop_hz pm_deg
+print sim_us
+shell $ROOT/tools/cpu_seconds.sh
 .endc
 .end

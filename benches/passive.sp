@@ -10,6 +10,9 @@ vvddl vddl 0 {vdd}
 vvref vref 0 {vref}
 vr vr 0 pwl(0 0 200u 3.3)
 xbias_t vr 0 nc_ca nc_cb nc_ea ib_t bias
+rnca nc_ca vr 1meg   $ the copy's unused outputs, each held by a load to its rail (a floating drain left the operating point singular)
+rncb nc_cb vr 1meg
+rnce nc_ea vr 1meg
 xdet_t vr 0 vref ib_t vddl act_t act18_t detector
 .ic v(vout)=2.6 v(vload)=2.6
 .save v(vout) v(ac1) v(ac2) v(act_t) v(vr)

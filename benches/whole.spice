@@ -2,7 +2,7 @@
 .include env.spice
 .include probes.spice
 .include ../analog/maprex.spice
-xcar ac1 ac2 carrier
+xcar ac1 ac2 carrier t_on={t_carrier}
 xdut ac1 ac2 vout vctl vddl vref 0 maprex
 vpctl vout vctl 0
 vvddl vddl 0 {vdd}

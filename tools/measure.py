@@ -375,12 +375,14 @@ def measure_load_step(w, fc, t_step):
     return {"droop_mv": droop, "recover_us": recover, "vac_max": vac_max(w)}
 
 
-def measure_startup(w, fc):
-    """Hand-over from a preset output (specification: startup.active_us, startup.chatter)."""
+def measure_startup(w, fc, t_start=0.0):
+    """Hand-over from a preset output (specification: startup.active_us, startup.chatter). The run proper starts at
+    t_start (the deck holds the output and silences the coil before it, while it measures the threshold)."""
     period, t = 1.0 / fc, w.t
     act = w["act"]
     vhalf = 0.5 * w["vout"]
     rise = crossings(t, act - vhalf, 0.0, True)
+    rise = rise[rise >= t_start]
     if not len(rise):
         raise MeasureError("act never rises: no hand-over in this run")
     first = rise[0]
@@ -393,6 +395,7 @@ def measure_startup(w, fc):
     ons = {}
     for ch in "ab":
         on, _ = switch_times(w, ch)
+        on = on[on >= t_start]
         dl = crossings(t, w[f"dl{ch}"], half_vddl, True)
         ons[ch] = np.array([x for x in on if np.any((dl > x - 3e-9) & (dl <= x + 1e-12))])
     active = None
@@ -403,7 +406,8 @@ def measure_startup(w, fc):
             break
     if active is None:
         raise MeasureError("no carrier cycle in which both switches were turned on by their comparators")
-    figures = {"active_us": 1e6 * active, "chatter": chatter, "act_rise_us": 1e6 * first, "vac_max": vac_max(w)}
+    figures = {"active_us": 1e6 * (active - t_start), "chatter": chatter, "act_rise_us": 1e6 * (first - t_start),
+               "vac_max": vac_max(w)}
     figures.update(handover_climb(w, period, first))
     return figures
 
@@ -481,7 +485,7 @@ def check_start(w, starts):
                                "the run did not start from its presets (operating point, bias or latch state)")
 
 
-def measure(bench, path, fc=None, t_step=None, starts=None):
+def measure(bench, path, fc=None, t_step=None, starts=None, t_start=0.0):
     w = Waves(path)
     if bench in START_BENCHES:
         check_start(w, starts or [])
@@ -491,8 +495,9 @@ def measure(bench, path, fc=None, t_step=None, starts=None):
         return measure_load_step(w, fc, t_step)
     if fc is None:
         raise MeasureError(f"{bench} needs the carrier frequency (--fc)")
-    return {"regulation": measure_regulation, "eff": measure_eff, "startup": measure_startup,
-            "passive": measure_passive}[bench](w, fc)
+    if bench == "startup":
+        return measure_startup(w, fc, t_start)
+    return {"regulation": measure_regulation, "eff": measure_eff, "passive": measure_passive}[bench](w, fc)
 
 
 def bench_of(path):
@@ -517,15 +522,16 @@ def main(argv=None):
             bench, path = options.args
         else:
             raise MeasureError(f"usage: measure.py [BENCH] RAW, with BENCH one of {', '.join(BENCHES)}")
-        fc, t_step, starts = options.fc, options.t_step, []
+        fc, t_step, starts, t_start = options.fc, options.t_step, [], 0.0
         side = pathlib.Path(path).with_suffix(".txt")
         if side.is_file():  # the decks write the conditions of the run and their presets beside the raw file
             text = side.read_text()
             given = dict(re.findall(r"(?m)^(\w+)\s*=\s*(\S+)", text))
             fc = fc or (float(given["fc"]) if "fc" in given else None)
             t_step = t_step or (float(given["t_step"]) if "t_step" in given else None)
+            t_start = float(given.get("t_start", 0.0))
             starts = parse_starts(text)
-        figures = measure(bench, path, fc, t_step, starts)
+        figures = measure(bench, path, fc, t_step, starts, t_start)
     except MeasureError as error:
         print(f"measure.py: error: {error}", file=sys.stderr)
         return 2

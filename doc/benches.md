@@ -20,3 +20,27 @@ consumer takes it. Operating values: .op of this circuit at 3.3 V DC, forced ont
 Then the rail ramps from 0 to 3.3 V in 20 us from a zero state (uic) and is held to 60 us. start_us is the time
 from the rail reaching 2.1 V (the detector's falling threshold) until every output stays within 10 % of its
 operating value; 1000 if it is not there at the end.
+
+## The bench environment (benches/env.spice, benches/whole.spice, benches/probes.spice)
+
+- carrier: between ac1 and ac2 a sine of peak {amp} at {fc} in series with L = {lcoil}, C = 1/((2 pi fc)^2 lcoil)
+  and R = 2 pi fc lcoil / {qcoil}, so that the open-circuit peak across AC1-AC2 is {amp}. vic measures the coil
+  current into AC1. 100 Mohm from ac2 to ground keeps the floating coil's DC level defined. coil_on = 0
+  (alterparam) silences the carrier for a deck's slow detector ramp before its main transient.
+- whole.spice instantiates the top as xdut and the coil as xcar, with the on-chip output, the 1 nH bond wire, the
+  load capacitor and the load's 0 V probe; each deck adds its load resistor and presets.
+- probes.spice saves only the nodes and currents that tools/measure.py names (SIGNALS, CONTROL_PROBES, GATE_FEEDS).
+
+## Preset starts of the whole-circuit benches (review findings R18, R23, R24)
+
+- regulation, eff, load_step: VOUT and VLOAD at 3.3 V; act high (active mode) and act18 low at t = 0, so that the
+  trim logic is reset (codes 15) and released within a nanosecond; vcl at its operating point for the run's load
+  (vcl_pre in the deck); the carrier at its zero crossing with both AC nodes low (doc/notes/start-tank-preset.md);
+  each comparator's polarity latch preset (doc/notes/start-op-polarity-latch.md). The operating point is then
+  solved with these nodes held, so bias, wells, gates, on-levels and latches start consistent; no uic.
+- startup: VOUT preset to the detector's rising threshold + 20 mV (measured in the same deck), act and act18 low,
+  the coil at rest.
+- Every deck writes its presets beside its raw file as 'start VECTOR VALUE TOL T_NS' lines; tools/measure.py
+  refuses a run that is off any of them (VOUT at 0 and 50 ns, vcl at 50 ns, both gates off at 0 ns).
+- Simulated time, at the definitions' floors: regulation 3.2 us, eff 3.0 us, load_step 2.9 us (step at 0.4 us),
+  startup 6 us.

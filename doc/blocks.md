@@ -33,3 +33,43 @@ Ports: vout (supply 0..3.4 V), gnd, vref (1.2 V), ibias (sinks 5 uA into the bia
 - Zero-energy start: act = o2 AND h. h is held at gnd by a sink that needs no bias (gate at vref) and only a
   running bias lifts it, so act is low by construction whenever the bias current is absent or partial; with the
   bias running the comparator itself says low below 2.30 V.
+
+## bridge (analog/bridge.spice)
+
+Ports: ac1 ac2 (coil), vout, gnd, ga gb (high-side gates from the drivers), wa wb (wells), act (0/vout).
+
+- MN_A/MN_B are the cross-coupled low side; MP_A/MP_B the high side. The wells wa/wb come from a self-driven
+  selector max(ac_x, vout) in active mode (R2) and are tied to vout while act is low, so that in passive mode the
+  drain-well body diodes rectify. act (0/vout) is level-shifted into each well domain inside the bridge.
+- High-side width 5 mm, not the plan's 9 mm: at 20 mA the two conduction pulses (~66 mA peak, 17 ns) cost ~1 mW per
+  ohm of series resistance and the gate ~0.26 mW per mm at 14 MHz from 3.3 V, so the loss minimum is near 4 mm; 5 mm
+  (Ron ~1.4 ohm at Vsg 3.3 V, Cg ~8.3 pF) keeps margin for the passive body diodes and for Vsg 2.3 V at hand-over.
+- The well floats while ac_x is within |Vtp| of vout, just when the driver turns the switch off (review case 3):
+  the selector from ac_x is gated by vsel, a threshold below vout, so it conducts from ac_x ~ vout on; MXA/MXB tie the
+  well to ac_x while the switch is on (their gate is the switch gate); 4 pF of MIM from each well to vout holds it.
+- Junction areas: 0.29 um of diffusion per finger side: ad = as = 0.29*W, pd = ps = 2*W + 0.58*nf.
+
+## maprex (analog/maprex.spice), core (analog/core.spice), wires (analog/wires.spice)
+
+- maprex ports: ac1 ac2 (coil), vout (the rail), vctl (control supply: the benches tie it to vout through a 0 V
+  probe, so that its mean current is the control current), vddl (logic supply), vref (1.2 V reference), gnd.
+- 0 V probes (vp_*) sit on every path by which control current reaches a control block without passing vctl
+  (review case 4): the comparators' inputs from AC1/AC2 (inp), their Kelvin taps of VOUT (inn) and the VDDL feed
+  of the comparators and the detector; tools/measure.py adds their means to the vctl probe's. vp_drv and vp_wa/vp_wb
+  carry the drivers' and on-levels' feeds (gate drive, not control current).
+- core: comparator A decides on AC1 against VOUT and drives switch A through driver A, whose on-level comes from
+  on-level A on switch A's well; channel B likewise on AC2. The control blocks run from vctl, the drivers and
+  on-levels from VOUT (vout_d) and from their switch's well. inpa/inpb and inna/innb are ports of their own so that
+  the top level can probe the current entering the comparators there.
+- wires: estimated loads until the core is drawn and extracted (the layout issue).
+
+## logic_cosim (analog/logic_cosim.spice)
+
+The trim logic rtl/maprex_trim.sv, wrapped by rtl/maprex_trim_cosim.sv and built by Verilator through `ngspice
+vlnggen` into build/cosim/maprex_trim.so (`make cosim`). Ports: vddl gnd, the two decisions dla dlb, rst (= act18,
+active low: low resets both codes to 15), the two polarities pola polb, and the codes ca0..ca3 (channel A) and
+cb0..cb3 (channel B), bit 3 the MSB. The bridges sit at VDDL levels: inputs switch at half of the corner's VDDL;
+the 0.3 ns of each input bridge stands for the routed logic's input path and the flop's clock-to-output at 1.8 V
+(with the 0.2 ns output delay of d_cosim, which also keeps XSPICE from scheduling an output in the past); the codes
+leave through 0.2 ns edges scaled to v(vddl), each through ~500 ohm, as a standard-cell output into the DAC
+switches would. d_cosim lists its vectors most significant bit first.

@@ -10,3 +10,7 @@ cross-coupled low side free to take either state.
 Fix: every whole-circuit bench presets the polarity latches (.nodeset, benches/whole.spice) and the AC nodes
 (.ic, both low at the carrier's zero crossing); tools/measure.py refuses a run whose VOUT, vcl or gates at 0 and
 50 ns are off their presets. The operating point now converges by dynamic gmin stepping at tt, ss -40 C and ff 105 C.
+In the startup bench two more causes stopped the operating point at tt as well: the unused outputs of the
+threshold copy's bias block were floating drains (now each held by 1 Mohm to its rail), and an .ic holding act low
+fought the detector's output stage (act is now left to the operating point, where it is low at 2.0 V, and checked at
+the release).
