@@ -1,12 +1,12 @@
 * eff: efficiency, reverse charge and trim settling at 20 mA, 14 MHz
 .param amp=3.8 fc=14e6 iload=20e-3 vdd=1.8 vref=1.2 lcoil=20e-9 qcoil=30 lbond=1e-9 cload=100e-9
-.param vcl_pre={amp < 4.4 ? 1.05 + 0.85*iload/20e-3 : 0.95 + 0.45*iload/20e-3}   $ vcl at the operating point, from the stage's current against vcl (stage bench)
 .param tstop=3.0u   $ the definition's floor: codes settled within 32 cycles (2.3 us), then at least 10 whole cycles
 .csparam fcv={fc}
-.csparam vclv={vcl_pre}
 .csparam tstopv={tstop}
 .param t_carrier=0   $ the carrier from t = 0
 .include whole.spice
+.param vcl_pre={vcl_op(amp, fc, iload)}   $ vcl at the operating point
+.csparam vclv={vcl_pre}
 rld nl 0 {3.3/iload}
 .ic v(vout)=3.3 v(vload)=3.3 v(ac1)=0.5 v(ac2)=0.5 v(xdut.act)=3.3 v(xdut.act18)=0 v(xdut.xcore.vcl)={vcl_pre}
 .save v(xdut.xcore.vcl) v(xdut.xbias.vn)

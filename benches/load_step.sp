@@ -1,14 +1,14 @@
 * load_step: droop and recovery after a 1 to 20 mA step in 10 ns
 .param amp=3.8 fc=14e6 vdd=1.8 vref=1.2 lcoil=20e-9 qcoil=30 lbond=1e-9 cload=100e-9
-.param vcl_pre={amp < 4.4 ? 1.05 + 0.85*1e-3/20e-3 : 0.95 + 0.45*1e-3/20e-3}   $ vcl at the 1 mA operating point (stage bench)
 .param t_step=0.4u   $ after the start has settled: 200 ns of steady load before the step are averaged
 .param tstop={t_step+2.51u}
 .csparam fcv={fc}
 .csparam tstepv={t_step}
-.csparam vclv={vcl_pre}
 .csparam tstopv={tstop}
 .param t_carrier=0   $ the carrier from t = 0
 .include whole.spice
+.param vcl_pre={vcl_op(amp, fc, 1e-3)}   $ vcl at the operating point of the 1 mA load before the step
+.csparam vclv={vcl_pre}
 vstep step 0 pwl(0 0 {t_step} 0 {t_step+10n} 1)
 bload nl 0 i=v(nl)*(1/3300 + (1/165 - 1/3300)*v(step))   $ the load resistor, 3.3 kohm to 165 ohm in 10 ns
 .ic v(vout)=3.3 v(vload)=3.3 v(ac1)=0.5 v(ac2)=0.5 v(xdut.act)=3.3 v(xdut.act18)=0 v(xdut.xcore.vcl)={vcl_pre}

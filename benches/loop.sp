@@ -1,7 +1,7 @@
 * loop: phase margin and crossover of the error-amplifier loop (specification, section 3: loop.pm_deg; R7, R8)
 .param amp=3.8 fc=14e6 iload=20e-3 vdd=1.8 vref=1.2 lcoil=20e-9 qcoil=30 lbond=1e-9 cload=100e-9
 .param dvcl=60m dvo=50m gm_ps=10m go_ps=1m vcl_op=1.5 iop=20m
-.param vcl0={amp < 4.4 ? (iload > 5m ? (fc > 1e7 ? 2.28 : 2.14) : (fc > 1e7 ? 0.98 : 1.03)) : (iload > 5m ? (fc > 1e7 ? 1.88 : 1.25) : (fc > 1e7 ? 0.88 : 0.82))}
+.param vcl0={amp < 4.4 ? (iload > 5m ? (fc > 1e7 ? 2.35 : 2.02) : (fc > 1e7 ? 1.02 : 0.99)) : (iload > 5m ? (fc > 1e7 ? 1.85 : 1.35) : (fc > 1e7 ? 0.93 : 0.86))}
 .param nhold={fc > 1e7 ? 10 : 8} nseg={fc > 1e7 ? 5 : 4} nav=3
 .param t_hold={nhold/fc} t_seg={nseg/fc}
 .csparam fcv={fc}
@@ -17,13 +17,13 @@
 .include ../analog/onlevel.spice
 .include ../analog/erramp.spice
 .include ../analog/logic_cosim.spice
-* ---------------- part 1: the power stage with vcl forced, VOUT held at 3.3 V (then -dvo)
+* ---------------- part 1: the power stage with vcl forced, VOUT held at 3.3 V (then +dvo, -dvo)
 xcar ac1 ac2 carrier
 xbr ac1 ac2 vout 0 ga gb wa wb vact bridge
 xola wa vcl vout 0 vgla onlevel
 xolb wb vcl vout 0 vglb onlevel
-xcmpa ac1 vout vout 0 iba vact ca0 ca1 ca2 ca3 vddl drva pola dla wa comparator
-xcmpb ac2 vout vout 0 ibb vact cb0 cb1 cb2 cb3 vddl drvb polb dlb wb comparator
+xcmpa ac1 vout vout 0 iba vact ca0 ca1 ca2 ca3 vddl drva pola dla wa drvb comparator
+xcmpb ac2 vout vout 0 ibb vact cb0 cb1 cb2 cb3 vddl drvb polb dlb wb drva comparator
 xdrva drva ga wa vgla vout 0 driver
 xdrvb drvb gb wb vglb vout 0 driver
 xlog vddl 0 dla dlb rst pola polb ca0 ca1 ca2 ca3 cb0 cb1 cb2 cb3 logic_cosim
@@ -32,7 +32,8 @@ ibb ibb 0 5u
 vvddl vddl 0 {vdd}
 vrst rst 0 pwl(0 0 20n 0 21n {vdd})
 vact vact 0 3.3
-vo vout 0 pwl(0 3.3 {t_hold+2*t_seg} 3.3 {t_hold+2*t_seg+1n} {3.3-dvo})
+vo vout 0 pwl(0 3.3 {t_hold+2*t_seg} 3.3 {t_hold+2*t_seg+1n} {3.3+dvo} {t_hold+3*t_seg} {3.3+dvo}
++ {t_hold+3*t_seg+1n} {3.3-dvo})
 * operating point: from the preset vcl0 (per amplitude, frequency and load), an integrator moves vcl until the output
 * current, low-passed over 300 ns, is iload: d(vint)/dt = 0.5 V/us * tanh(error / (iload/4 + 0.2 mA)); frozen at t_hold
 bif ifo 0 v=i(vo)
@@ -82,18 +83,20 @@ let a2 = tholdv + 2*tsegv - w
 let b2 = tholdv + 2*tsegv
 let a3 = tholdv + 3*tsegv - w
 let b3 = tholdv + 3*tsegv
-tran 0.2n $&b3 0 1n
-let sim_us = 1e6*b3
+let a4 = tholdv + 4*tsegv - w
+let b4 = tholdv + 4*tsegv
+tran 0.2n $&b4 0 1n
 meas tran i0 avg i(vo) from=$&a0 to=$&tholdv
 meas tran ip avg i(vo) from=$&a1 to=$&b1
 meas tran im avg i(vo) from=$&a2 to=$&b2
-meas tran idn avg i(vo) from=$&a3 to=$&b3
+meas tran iup avg i(vo) from=$&a3 to=$&b3
+meas tran idn avg i(vo) from=$&a4 to=$&b4
 meas tran vcl_op_v find v(vint) at=$&tholdv
 meas tran vac1 max v(ac1)
 meas tran vac2 max v(ac2)
 meas tran code_a avg v(ca3) from=$&a0 to=$&tholdv
 let gm = (ip - im)/(2*dvclv)
-let go = (idn - i0)/dvov
+let go = (idn - iup)/(2*dvov)
 let gm_ps_ma_v = 1000*gm
 let go_ps_ms = 1000*go
 let iout_op_ma = 1000*i0
@@ -113,6 +116,7 @@ meas ac fc_loop_hz when lgdb=0 fall=1
 meas ac ph_c find lgph at=fc_loop_hz
 let pm_deg = 180 + ph_c - 360*floor(ph_c/360 + 0.5)
 print fc_loop_hz pm_deg
+let sim_us = 1e6*(tholdv + 4*tsegv)
 print sim_us
 shell $ROOT/tools/cpu_seconds.sh
 .endc

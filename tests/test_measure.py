@@ -28,7 +28,7 @@ def charges(name):
 
 
 def test_known_reverse_charge_within_one_percent():
-    cycles = charges("known_reverse.raw")
+    cycles = charges("known_reverse.raw")  # both channels: each carries the same lobes
     assert len(cycles) >= 2 * (gen_cases.CYCLES - 2)
     for _, _, qf, qr in cycles:
         assert qf == pytest.approx(gen_cases.QF, rel=0.01)
@@ -43,8 +43,10 @@ def test_swapped_edge_counts_reverse_before_forward():
 
 
 def test_sign_flip_is_refused():
+    # Channel A measured the other way round: its cycles carry more reverse than forward charge in all.
+    w = measure.Waves(CASES / "sign_flip.raw")
     with pytest.raises(measure.MeasureError, match="more reverse than forward"):
-        measure.reverse_pct(charges("sign_flip.raw"))
+        measure.reverse_pct(measure.cycle_charges(w.t, w["isw_a"], w["isw_b"]))
 
 
 def test_truncated_raw_is_refused_with_clear_error():

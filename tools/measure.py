@@ -202,16 +202,24 @@ def cycle_charges(t, i_this, i_other):
 
 
 def reverse_pct(cycles):
-    """100 * the largest Qr/Qf over the given cycles (specification: eff.rev_pct)."""
+    """100 * the largest Qr/Qf over the given cycles of one channel (specification: eff.rev_pct). A single cycle may
+    carry more reverse than forward charge (the figure then exceeds 100); a channel whose cycles carry more reverse
+    than forward charge in all is a switch current of the wrong sign or a channel that does not rectify, and is
+    refused."""
     if not cycles:
         raise MeasureError("no settled cycle to take the reverse charge from")
+    qf_all, qr_all = sum(c[2] for c in cycles), sum(c[3] for c in cycles)
+    if qf_all <= qr_all:
+        raise MeasureError(f"the cycles from {cycles[0][0] * 1e6:.3f} us carry more reverse than forward charge in all "
+                           f"(Qf {qf_all * 1e12:.1f} pC, Qr {qr_all * 1e12:.1f} pC): a switch current of the wrong sign "
+                           "(probe flipped?) or a channel that does not rectify")
     ratios = []
     for t0, _, qf, qr in cycles:
-        if qf <= qr:
-            raise MeasureError(f"the cycle at {t0 * 1e6:.3f} us carries more reverse than forward charge "
-                               f"(Qf {qf * 1e12:.1f} pC, Qr {qr * 1e12:.1f} pC): a switch current of the wrong sign "
-                               "(probe flipped?) or a channel that does not rectify")
-        ratios.append(qr / qf)
+        if qf <= 0 and qr > 0:
+            raise MeasureError(f"the cycle at {t0 * 1e6:.3f} us carries reverse charge and no forward charge: "
+                               "Qr/Qf is not defined")
+        if qf > 0:
+            ratios.append(qr / qf)
     return 100.0 * max(ratios)
 
 
@@ -312,10 +320,11 @@ def measure_eff(w, fc):
     if pin <= 0:
         raise MeasureError("no power enters the AC terminals in the window")
     ia, ib = w["isw_a"], w["isw_b"]
-    settled = [c for c in cycle_charges(t, ia, ib) + cycle_charges(t, ib, ia) if c[0] >= trim.settled_at]
+    settled = {ch: [c for c in cycle_charges(t, mine, other) if c[0] >= trim.settled_at]
+               for ch, mine, other in (("a", ia, ib), ("b", ib, ia))}
     figures = {
         "eff_pct": 100.0 * pout / pin,
-        "rev_pct": reverse_pct(settled),
+        "rev_pct": max(reverse_pct(settled["a"]), reverse_pct(settled["b"])),
         "settle_cycles": trim.cycles,
         "code_margin": trim.margin,
         "code_a": trim.final["a"],
@@ -408,7 +417,12 @@ def measure_startup(w, fc, t_start=0.0):
         raise MeasureError("no carrier cycle in which both switches were turned on by their comparators")
     figures = {"active_us": 1e6 * (active - t_start), "chatter": chatter, "act_rise_us": 1e6 * (first - t_start),
                "vac_max": vac_max(w)}
-    figures.update(handover_climb(w, period, first))
+    # The climb's figures compare it with the regulated state, so they are printed only when the output has reached
+    # the regulation window by the run's end (else the run ends mid-climb and the row stays unmeasured).
+    end = mean(t, w["vload"], t[-1] - 1e-6, t[-1])
+    figures["vload_end"] = end
+    if 3.201 <= end <= 3.399:
+        figures.update(handover_climb(w, period, first))
     return figures
 
 

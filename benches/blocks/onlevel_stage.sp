@@ -14,8 +14,8 @@ xcar ac1 ac2 carrier
 xbr ac1 ac2 vout 0 ga gb wa wb vact bridge
 xola wa vcl vout 0 vgla onlevel
 xolb wb vcl vout 0 vglb onlevel
-xcmpa ac1 vout vout 0 iba vact ca0 ca1 ca2 ca3 vddl drva pola dla wa comparator
-xcmpb ac2 vout vout 0 ibb vact cb0 cb1 cb2 cb3 vddl drvb polb dlb wb comparator
+xcmpa ac1 vout vout 0 iba vact ca0 ca1 ca2 ca3 vddl drva pola dla wa drvb comparator
+xcmpb ac2 vout vout 0 ibb vact cb0 cb1 cb2 cb3 vddl drvb polb dlb wb drva comparator
 xdrva drva ga wa vgla vout 0 driver
 xdrvb drvb gb wb vglb vout 0 driver
 * trim codes held (15: where the logic holds them at 3.8 V, 14 MHz in the stage bench); both channels alike
