@@ -38,7 +38,7 @@ Bc0 c0 0 V = (abs(mode-1)<0.5)*v(k10) + (abs(mode-6)<0.5)*v(k60) + (abs(mode-2)<
 Vk11 k11 0 PWL(0.0000n 0 243.0000n 0 243.5000n 0 481.0000n 0 481.5000n 0 719.0000n 0 719.5000n 0 957.0000n 0 957.5000n {vdl})
 Vk61 k61 0 PWL(0.0000n 0 127.8571n 0 128.3571n 0 270.7143n 0 271.2143n {vdl})
 Bc1 c1 0 V = (abs(mode-1)<0.5)*v(k11) + (abs(mode-6)<0.5)*v(k61) + (abs(mode-2)<0.5)*0
-Vk12 k12 0 PWL(0.0000n 0 243.0000n 0 243.5000n {vdl} 481.0000n {vdl} 481.5000n 0 719.0000n 0 719.5000n {vdl} 957.0000n {vdl} 957.5000n {vdl})
+Vk12 k12 0 PWL(0.0000n {vdl} 243.0000n {vdl} 243.5000n 0 481.0000n 0 481.5000n 0 719.0000n 0 719.5000n {vdl} 957.0000n {vdl} 957.5000n {vdl})
 Vk62 k62 0 PWL(0.0000n 0 127.8571n 0 128.3571n 0 270.7143n 0 271.2143n {vdl})
 Bc2 c2 0 V = (abs(mode-1)<0.5)*v(k12) + (abs(mode-6)<0.5)*v(k62) + (abs(mode-2)<0.5)*0
 Vk13 k13 0 PWL(0.0000n 0 243.0000n 0 243.5000n 0 481.0000n 0 481.5000n {vdl} 719.0000n {vdl} 719.5000n {vdl} 957.0000n {vdl} 957.5000n {vdl})
@@ -63,9 +63,10 @@ tran 0.2n 1200.0n
 let simt = simt + 1200.0
 meas tran vin find v(inn) at=1n
 let th0 = $sent
-meas tran th0 find v(inpc) when v(drv)=1.65 fall=1 from=34.0n to=234.0n
+meas tran th0 find v(inpc) when v(drv)=1.65 fall=1 from=272.0n to=472.0n
+* the first segment (code 4) also wakes the comparator from rest; its threshold is not used by any figure
 let th4 = $sent
-meas tran th4 find v(inpc) when v(drv)=1.65 fall=1 from=272.0n to=472.0n
+meas tran th4 find v(inpc) when v(drv)=1.65 fall=1 from=34.0n to=234.0n
 let th8 = $sent
 meas tran th8 find v(inpc) when v(drv)=1.65 fall=1 from=510.0n to=710.0n
 let th12 = $sent

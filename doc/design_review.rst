@@ -1,48 +1,235 @@
-Design review cases (second review of the plan)
-===============================================
+Maprex design review table
+==========================
 
-Cases found by reading the plan and the specification (nothing simulated by the reviewer). Each entry says, in
-the project's own words, what the case is, how the design answers it and which run shows it.
+The project's one review table: every finding of the design reviews (R1-R13 on the plan, R14-R19 on the first
+cut, R20-R24 on the revised plan) and the four cases of the second review of the plan. Each row gives the failing
+case, its severity, the fix, the test or run that covers it and its status. Severity: *critical* = a locked row
+cannot be met or measured until it is fixed; *major* = a locked row is at risk at some corner or condition;
+*minor* = cost, margin or observability. The figures in the status column come from the sign-off run named in the
+README's results section, unless a block deck is named; "open" items are on signoff/pending.
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 35 40 20
+   :widths: 4 28 7 25 18 18
 
-   * - case
-     - what can go wrong
-     - how the design answers
+   * - id
+     - finding and failing case
+     - severity
+     - fix
+     - covered by
      - status
-   * - 1
-     - Cold start from zero stored energy at ss -40 C: below ~2 V the bias does not run, so a detector or driver
-       input left high could pull a PMOS gate low and discharge VOUT into the coil every half cycle.
-     - Every gate has a default that needs no bias current: the detector's act is the AND of its comparison and a
-       'bias running' sense, with a bias-free pull-down (act <= 11 mV below the rising threshold on a slow ramp at
-       tt, ss -40 C and ff 105 C, benches/blocks/detector_ramp.sp); each comparator holds drv low unless en and its
-       bias are present, with a pull-down on drv; each driver holds its gate on the well through 200 kohm; each
-       well tie's gate defaults low through 200 kohm, so the wells sit on VOUT.
-     - open: a whole-chip ramp of bias, detector and core from zero at each corner is not built yet (listed in
-       signoff/pending as coldramp).
-   * - 2
-     - Turn-on lead and turn-off advance overlap: right after turn-on the advance trip is already true, and the
-       off-latch released at AC_x = VOUT allows a second turn-on into reverse current.
-     - The comparator blocks its turn-off trip for a minimum on-time (~3 ns, a delayed copy of its state) and
-       re-arms only when inp < inn - ~0.2 V; one dl pulse a cycle at every code (benches/blocks/comparator.sp at
-       tt).
-     - fixed in the comparator (one dl pulse a cycle at every code in benches/blocks/comparator.sp at tt); the eff
-       bench prints dl_pulses_min/max, but its whole-circuit runs do not complete yet (signoff/pending).
-   * - 3
-     - The self-driven selector does not conduct while AC_x is within |Vtp| of VOUT, exactly when the driver draws
-       its turn-off charge from the well, and an off switch leaks as AC_x rises.
-     - The ac_x -> well selector is gated a threshold below VOUT (vsel), a PMOS tie holds the well on the switch's
-       source while it conducts, each well has 20 pF of MIM to VOUT, and the driver takes the bulk of its
-       turn-off charge from VOUT (a 3 ns pulse) rather than from the well.
-     - fixed in part: the dead zone is closed by construction, but the current limit still leaks at light load (in
-       the sign-off run the output drifted up at tt, 3.8 V, 14 MHz, 0.5 mA and reached 3.53 V at ff, 5.0 V, 6 MHz,
-       0.5 mA); open, under the regulation rows of signoff/pending.
-   * - 4
-     - The control-current probe on vctl misses the current that enters the comparators through inp and inn and
-       from VDDL.
-     - analog/maprex.spice puts 0 V probes on both comparators' inp and inn and on the VDDL feed of the comparators
-       and the detector; tools/measure.py adds their means to the vctl probe's for regulation.iq_ua, and leaves
-       the drivers' feeds (their own probes) out.
-     - fixed.
+   * - R1
+     - An off switch conducts at 5.0 V if its gate is held at VOUT: AC rises to 5 V and the PMOS conducts once AC >
+       VOUT + abs(Vtp); VOUT settles near 5.0 - abs(Vtp).
+     - critical
+     - Each driver's output stage runs from the switch's well w = max(AC, VOUT): off = gate at w (pull-up MUP, source
+       and body on w); on = gate at vgl from the on-level block.
+     - regulation_high at 5.0 V, 0.5 mA (locked row); stage.stage_min_ma (project row: the stage's floor with vcl at
+       its bottom)
+     - open at 5.0 V: the off level is the well (MUP) and the stage's floor at the bottom of vcl is -0.3 to -0.6 mA
+       (met, stage bench at tt), but the 5.0 V regulation runs at 0.5 mA find no settled window at tt 6 MHz and ss
+       (signoff/pending, regulation rows)
+   * - R2
+     - With the well on VOUT the drain-well diode bypasses the regulation at 5.0 V and pushes VOUT to 3.4-3.6 V.
+     - critical
+     - Active mode: wells from the self-driven selector max(AC, VOUT) (gated a threshold below VOUT); passive: wells
+       tied to VOUT. Junction areas on every power device.
+     - regulation rows at 5.0 V; passive bench (threshold_margin) shows the body diodes rectify
+     - partly met: passive bench shows the body diodes rectify (threshold_margin 481-530 mV at every corner); the 5.0
+       V regulation rows are open (signoff/pending)
+   * - R3
+     - Turn-on lag eats the conduction window at 3.8 V, 14 MHz (42 mA at 0 ns lag, 15 mA at 6 ns).
+     - major
+     - Fixed turn-on lead while off (~70 mV, on s2 while armed); trim offset only while on; input stage at high bias
+       from a wake event.
+     - turnoff.ton_ns (project rows turnon_lag, turnon_lag_corners); eff prints turnon_lag_ns
+     - open: turn-on lag 1.72 ns tt, 1.34 ns ss, 2.13 ns ff on the turnoff bench against 1 / 2 ns (signoff/pending:
+       turnon_lag, turnon_lag_corners)
+   * - R4
+     - A level-crossing trip cannot advance the turn-off by more than the current's fall unless trip-to-off is short:
+       5 % reverse charge is 1.2 ns late per channel.
+     - critical
+     - Turn-off path of its own (architecture, turn-off path): common-gate pair with a lead capacitor, at most four
+       inverting stages, capacitive level shift into the well domain.
+     - turnoff.toff_ns_* (project rows turnoff_delay*); reverse_charge, trim_range at both amplitudes (locked)
+     - partly met: turn-off 1.40 ns tt, 0.97 ns ss, 1.94 ns ff at 100 mV/ns on the triode on-level (met); 20 mV/ns
+       and the saturated on-level miss (2.0-3.4 ns); reverse charge 2.6 % at tt 3.8 V (met), open at 5.0 V; code 15
+       still late, so trim_range is open (signoff/pending)
+   * - R5
+     - code_a stepped on A's own turn-on: the DAC switched as the comparator decided.
+     - major
+     - code_a steps on dl_b falling and code_b on dl_a falling (rtl/maprex_trim.sv).
+     - the logic bench around the model (issue of the model); trim rows
+     - done in rtl/maprex_trim.sv; the logic bench around the model comes with the model issue (signoff/pending:
+       logic_bench)
+   * - R6
+     - The logic clock re-fires after an early turn-off; the reset release is not synchronised.
+     - major
+     - After turn-off the comparator is locked off until AC_x falls below ~1.5 V; reset released through two flops in
+       each clock domain.
+     - turnoff.dl_pulses_min/max at codes 0, 8, 15 (project rows); eff prints dl_pulses_min/max
+     - met: one dl pulse a cycle at codes 0, 8 and 15 at tt, ss and ff (turnoff bench, decisions_per_cycle rows)
+   * - R7
+     - Two poles below crossover (output capacitor, high-impedance vcl with the clamp's gate load): phase margin <=
+       0.
+     - critical
+     - Type-II network on vcl (Rz in series with Cc); the .ac keeps the on-levels' load on vcl.
+     - phase_margin at its 8 conditions (locked row), loop bench
+     - partly met: phase margin 71-83 deg at the four 3.8 V points and 56 deg at 5.0 V, 6 MHz, 20 mA at tt; open at
+       5.0 V, 0.5 mA and 5.0 V, 14 MHz, 20 mA (signoff/pending: phase_margin)
+   * - R8
+     - The stage transconductance spreads ~6x over 0.5-20 mA: one crossover fails either phase margin or droop.
+     - major
+     - The stage is a current limit set by vcl through a replica; the loop bench prints the crossover at each
+       condition.
+     - loop.fc_loop_hz printed at the 8 conditions; load_step rows
+     - open: crossover 180-380 kHz at 3.8 V, 17-22 kHz at 5.0 V, 0.5 mA and 578 kHz at 5.0 V, 6 MHz, 20 mA (loop
+       bench at tt); the stage's gain spans 0.9-58 mA/V; load_step rows open at 4 of 12 conditions
+   * - R9
+     - Passive output at ss -40 C is ~2.50 V; blocks must act from 2.1 V.
+     - major
+     - Detector thresholds 2.30 / 2.10 V as ratios of VREF; every block acting at hand-over works from VOUT = 2.1 V
+       at ss -40 C.
+     - threshold_margin at every corner; the comparator's block deck at VOUT 2.1 V, ss -40 C
+     - partly met: detector, bias and erramp from 2.1 V at ss -40 C (block decks); the comparator switches at VOUT
+       2.1 V, ss -40 C (turnoff deck at 2.1 V: turn-off 2.5 ns, turn-on 2.7 ns); handover rows open at ff and ss
+       (signoff/pending)
+   * - R10
+     - CI: ~118 whole-circuit transients of 3-7 us, 26-43 min on 8 cores before faults and layout.
+     - major
+     - Preset starts, simulated time per bench at the definitions' floors, CPU measured per run.
+     - doc/runs.md from the sign-off run; CI wall time in the closing note
+     - open: see R17 and R23 (doc/runs.md)
+   * - R11
+     - On mode and well changes AC can pass 5.5 V, the gate rating of the opposite low-side NMOS.
+     - major
+     - No g5v0d10v5 device above abs(Vgs) 5.5 V; every whole-circuit bench prints vac_max.
+     - vac_max in every whole-circuit bench
+     - open: vac_max 6.8-7.7 V in the 5.0 V, 20 mA runs and 10.5-10.9 V at the top of vcl at 5.0 V (stage bench); the
+       driver's pull-up and keeper see abs(Vgs) up to the well (signoff/pending: r11_well_domain)
+   * - R12
+     - Bias start-up was timed from a 2.5 V rail while the detector acts from 2.1 V.
+     - minor
+     - bias_start.start_us timed from 2.1 V; planted fault with the start-up device unconnected.
+     - bias_startup (locked row), fault bias_startup_open
+     - met: bias_startup 0 us at every corner; the planted fault bias_startup_open is caught
+   * - R13
+     - Gate drive of two large switches (~15 pF each) is ~6 mW against a 5 mW share.
+     - minor
+     - Shares moved (gate drive 6 mW, conduction 11 mW); 5 mm switches (8.3 pF).
+     - efficiency; eff prints pgate_mw
+     - met at 3.8 V: efficiency 80.7-87.6 % at 3.8 V, 14 MHz, 20 mA over the corners, gate drive 2.6 mW at tt (eff
+       bench)
+   * - R14
+     - The first cut's turn-off chain took 4.6-5 ns from threshold to switch off; turn-offs came at the current peak
+       or several ns late (+329 mA reverse).
+     - critical
+     - Turn-off path of its own, two topologies tried side by side; the lean one kept (doc/notes/comparator-turnoff-
+       attempts.md).
+     - turnoff bench (project rows at every corner); eff, reverse_charge, trim rows
+     - partly met: turn-off path rebuilt (two topologies side by side, the lean one kept, second pass): 1.40 ns tt at
+       100 mV/ns; the 20 mV/ns and saturated budgets open (signoff/pending, doc/notes/comparator-turnoff-attempts.md)
+   * - R15
+     - A fixed +145 mV under every code exceeded the peak switch voltage: every A turn-off came at the end of
+       blanking, the codes railed at 0.
+     - critical
+     - Code 0 at no advance; DAC of four binary-weighted fingers on the input device's source while on; LSB <= 15 mV;
+       range >= 150 mV.
+     - turnoff.adv0_mv, adv15_mv, lsb_mv_max (project rows); trim_range, trim_settle, code_margin
+     - met on the turnoff bench: code 0 at -1.3 to +1.1 mV, code 15 at 173-191 mV, LSB at most 13.4 mV over the
+       corners; the codes still rail at 15 in the whole circuit (trim_range open)
+   * - R16
+     - Entry into active mode at full drive: at 5.0 V the first pulse reached 446 mA and the run stopped at 35 ns.
+     - critical
+     - en low holds vcl at the bottom of its range (zero drive); the loop raises it.
+     - startup at 5.0 V (project rows handover_peak_5v, handover_overshoot_5v)
+     - met at 3.8 V: hand-over from vcl's hold at the onset of conduction, peak 1.8x the regulated peak at tt; the
+       5.0 V rows are not measured within the bench's window (signoff/pending: handover_peak_5v)
+   * - R17
+     - Complete whole-circuit runs took 500-830 CPU-s; ~90 needed, past CI's limit.
+     - major
+     - Lean comparator (62 transistors against 125), preset starts, windows no longer than defined, a CPU figure
+       printed by every deck, doc/runs.md generated from the sign-off run.
+     - doc/runs.md; the closing note's CPU total
+     - open: ~84 CPU-s per simulated us in active operation, ~350-410 CPU-minutes for make test (doc/runs.md;
+       signoff/pending: ci_budget)
+   * - R18
+     - The operating point at ss failed and every ss run began with VOUT at 0.41 V.
+     - critical
+     - Cause found: the comparators' polarity keeper latch metastable at DC and the d_cosim bridge behind it; presets
+       of the latches and AC nodes (benches/whole.spice).
+     - measure.py start check (test cases start_fallback, start_latch); every ss figure
+     - fixed: cause found (polarity keeper latch metastable at DC, its d_cosim bridge not converging; floating
+       outputs and an act preset fighting the detector in the startup bench); every ss run starts from its presets
+       (start check)
+   * - R19
+     - Light load does not regulate: the stage's minimum current is above the load.
+     - critical
+     - The on-level block puts vgl on w when vcl is at its bottom (switch truly off); the stage's floor is a project
+       row.
+     - stage.stage_min_ma (project row), regulation at 0.5 mA
+     - met on the stage bench at tt: -0.61 to -0.31 mA at the bottom of vcl, 27.8-47.1 mA at the top; regulation at
+       0.5 mA met at 3.8 V at every corner
+   * - R20
+     - Dynamic bias from arming is high ~95 % of the period: control current ~470 uA.
+     - major
+     - High bias from a wake event (AC_x above ~1.5 V) until the polarity sample: ~35 % duty.
+     - turnoff.icmp_ua (project row comparator_current); control_current
+     - met: comparator 138.7-149.0 uA mean at 14 MHz with a 35-58 % high-bias duty (turnoff bench); control_current
+       358-415 uA at tt
+   * - R21
+     - A turn-off pull-up referenced to VOUT clamps the gate near VOUT at 5.0 V in current limit.
+     - critical
+     - Pull-up MUP to w (source and body on w), driven through a 6 pF capacitive level shift with a w-domain keeper;
+       no device from g to VOUT.
+     - regulation_high at 5.0 V, 0.5 mA; turnoff.toff_ns_*_sat on the saturated on-level
+     - met for the pull-up (MUP from the well through a capacitive shift, no device from g to VOUT); its R11 side is
+       open (see R11)
+   * - R22
+     - Starting from minimum drive bounds only the first cycles: the error at hand-over winds up Rz and Cc.
+     - critical
+     - Target follows the divided VOUT while en is low, then relaxes to VREF; vcl ceiling clamp; Cc held with vcl
+       while en is low.
+     - project rows handover_peak_5v, handover_overshoot_5v (startup at 5.0 V, 6 and 14 MHz)
+     - open: target follows the divided VOUT while en is low and relaxes to VREF (~6 us), ceiling clamp on vcl; the
+       5.0 V hand-over rows are not measured (the climb outlasts the bench's window)
+   * - R23
+     - The CPU figure per run had no basis: ~270 simulated us need ~45 CPU-s per us.
+     - major
+     - Rate measured on the revised circuit; each bench at its floor (regulation 3.2 us, eff 3.0 us, load_step 2.9
+       us, startup 6 us).
+     - doc/runs.md
+     - open: rate measured (doc/runs.md); each bench at its definition's floor; total above the budget (see R17)
+   * - R24
+     - A checked start alone turns the ss failure into an error; uic leaves latches at 0 V.
+     - critical
+     - Cause removed (R18); start checked at 0 and 50 ns (VOUT, vcl, gates); no uic in the whole-circuit benches.
+     - measure.py start check and its test cases
+     - fixed: start checked at 0 and 50 ns (VOUT, vcl, gates) with test cases; no uic in the whole-circuit benches;
+       the startup bench runs one transient (d_cosim is inert in a second one)
+   * - case 1
+     - Cold start from zero energy at ss -40 C: a gate left low could discharge VOUT into the coil.
+     - major
+     - Bias-free defaults: act is the AND of the comparison and a bias-running sense; drv low without bias or en;
+       gates on their wells through 200 kohm; wells tied to VOUT through a gate that defaults low.
+     - benches/blocks/detector_ramp.sp; the whole-chip ramp (coldramp) comes with the corners issue
+     - open: the whole-chip ramp from zero energy comes with the corners issue (signoff/pending: coldramp)
+   * - case 2
+     - Turn-on lead and turn-off advance overlap: a second turn-on into reverse current.
+     - major
+     - Blanking after turn-on (~3 ns delayed copy of drv), lock after turn-off until AC_x < ~1.5 V.
+     - turnoff.dl_pulses_min/max
+     - met: one dl pulse a cycle at codes 0, 8 and 15 at every corner (turnoff bench)
+   * - case 3
+     - The selector does not conduct while AC_x is within abs(Vtp) of VOUT; an off switch leaks as AC_x rises.
+     - major
+     - Selector gated a threshold below VOUT; source tie while on; 4 pF well decap; the turn-off charge from w is
+       small against the decap.
+     - stage.stage_min_ma; regulation at 0.5 mA, 5.0 V
+     - partly met: stage floor met (stage bench); 5.0 V light-load regulation open (signoff/pending)
+   * - case 4
+     - The control-current probe misses current entering the comparators through inp, inn and VDDL.
+     - minor
+     - 0 V probes on both comparators' inp and inn and on the VDDL feed; measure.py sums them into iq_ua.
+     - regulation.iq_ua (control_current)
+     - met: the probes are summed into iq_ua (control_current 358-415 uA at tt)

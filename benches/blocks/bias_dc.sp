@@ -1,7 +1,4 @@
-* bias_dc -- bias block at DC: output current against the port voltage (0.5 V .. vout) at vout = 3.3 V and
-* 2.1 V, and the block's own current (core + start-up) and total with the outputs. Outputs ib_cb, ib_ea,
-* ib_det sink from PMOS diodes on the rail; ib_ca is swept by a source. Operating point forced by .nodeset.
-* Corner: edit the .lib section and .temp (tt 27, ss -40, ff 105).
+* bias_dc: the bias block at DC, output current against port voltage at vout 3.3 and 2.1 V
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 .include ../../analog/bias.spice

@@ -1,9 +1,4 @@
-* bias_startup -- bias block start-up from a zero state (row bias_start.start_us, spec section 3)
-* The rail ramps 0 -> 3.3 V in 20 us (uic, all nodes zero) and is held to 60 us. Each output sinks into a
-* diode-connected PMOS from the rail (as the consumers do), through a 0 V probe.
-* Operating values: .op of the same circuit at 3.3 V DC, forced onto the running state by .nodeset.
-* start_us = time from the rail reaching 2.1 V until every output stays within 10 % of its operating value;
-* 1000 if never. Corner: edit the .lib section and .temp (tt 27, ss -40, ff 105).
+* bias_startup: the bias block's start-up from a zero state on a 20 us rail ramp
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 .include ../../analog/bias.spice

@@ -1,7 +1,4 @@
-* detector_ramp -- detector on a slow triangle of vout (0 -> 3.3 -> 0 V in 200 us), with the bias block
-* supplying ib_det; all state from zero (uic). Prints the rising and falling thresholds, the highest act and
-* act18 below the rising threshold (zero-energy start), the detector's current, and act18 levels.
-* Corner: edit the .lib section, .temp and vddl_v (tt 27 1.80, ss -40 1.71, ff 105 1.89).
+* detector_ramp: the detector on a slow triangle of its rail, thresholds and act below them
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 .param vddl_v=1.80

@@ -1,11 +1,4 @@
-* erramp_ac -- error amplifier alone (with the bias block supplying ib_ea): accuracy, gm, open-loop .ac,
-* current, slew of vcl, and the passive / low-rail states.
-* vout is both the supply and the sensed rail (as in the top level, through a 0 V probe for the current).
-* Figures: vmid = vout at which vcl crosses 1.3 V (mid-range: 0.6 V off .. 2.0 V full drive), vcl loaded by
-* 1 pF; gm = short-circuit d i(vcl)/d vout at vcl = 1.3 V (gm_vs = gm/(4/11) at the divided sense);
-* .ac from vout to vcl at vout = vmid: DC gain, gain and phase at 100 kHz and 400 kHz; i_ea at vmid;
-* slew of vcl for a +-100 mV step of vout; vcl at vout = 2.1 V (en high) and with en low.
-* Corner: edit the .lib section and .temp (tt 27, ss -40, ff 105).
+* erramp_ac: the error amplifier alone, accuracy, gm, open-loop .ac, current, slew and en-low states
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 .include ../../analog/bias.spice

@@ -14,27 +14,35 @@ period.
  | MN_A (gate AC2), MN_B (gate AC1) cross-coupled low side           |
  +-----^ ga -------------------------^ gb ---------------------------+
  +------------------------------ core (to be drawn) ------------------------------+
- | comparator A: AC1 vs VOUT -> driver A (supply wa, current limit from vcl)       |
- | comparator B: AC2 vs VOUT -> driver B (supply wb, current limit from vcl)       |
- | erramp: VOUT divider vs VREF, type-II compensation -> vcl                       |
+ | comparator A: AC1 vs VOUT -> driver A (pull-up to wa, on-level vgl_a)           |
+ | comparator B: AC2 vs VOUT -> driver B (pull-up to wb, on-level vgl_b)           |
+ | on-level A/B: replica of the switch on its own well, current limit from vcl     |
+ | erramp: VOUT divider vs soft-started target, type-II compensation -> vcl        |
  +------^ code_a/b (1.8 V) --------- pol_a/b, dl_a/b v ----------------------------+
  bias: ib_* to comparators, erramp, detector     detector: VOUT vs VREF -> act, act18
  trim logic (rtl/maprex_trim.sv, in d_cosim): code_a steps on dl_b falling, code_b on dl_a falling
 ```
 
-## State of the design (first cut)
+## State of the design (revised turn-off path, typical corner)
 
-Every block exists as transistors (analog/), the trim logic runs in d_cosim, and every transistor row of the
-specification has its bench. What works and what does not yet, from the runs named below and the block decks:
+Every block exists as transistors (analog/), the trim logic runs in d_cosim, and every transistor row has its bench;
+each whole-circuit run now completes and starts from checked presets at every corner. What works and what does not
+yet, from the sign-off run named below (figures at tt unless stated):
 
-- Bias, detector, error amplifier work at tt, ss -40 C and ff 105 C in their block decks (benches/blocks/); the
-  bias start-up row and the threshold-margin row are met at every corner in the sign-off run.
-- The trim logic steps, saturates and resets as specified (rtl/maprex_trim.sv), inside the whole circuit too.
-- Open, and listed in signoff/pending: the comparator decides ~3-5 ns after its threshold (review finding R4 asks
-  <= 1.5 ns from trip to off), so the trim loop cannot place the turn-off at the current zero; a late turn-off
-  interrupts hundreds of mA of reverse current and the whole-circuit transients stop ('timestep too small'). The
-  current limit of the drivers does not reach the light-load end (at 0.5 mA the output rose to 3.42 V in 4 us).
-  The comparator does not switch at ss -40 C with VOUT = 2.1 V.
+- At 3.8 V, 14 MHz, 20 mA: efficiency 87.6 % (80.7-87.6 % over the corners), reverse charge 2.6 %; regulation at
+  3.8 V at 0.5 and 20 mA, 6 and 14 MHz, within 3.272-3.322 V at every corner; control current 358-415 uA; the
+  hand-over at 3.8 V within 2 us without chatter at tt; threshold margin and bias start-up at every corner.
+- Turn-off path (architecture, turn-off path; review findings R14, R15, R20, R21): common-gate comparator with a
+  lead term and a capacitively shifted pull-up to the well; 1.40 ns from threshold to switch off at 100 mV/ns (tt),
+  one decision a cycle, code 0 at no advance, 13 mV LSB, 149 uA a comparator. Open: 20 mV/ns ramps and the
+  saturated on-level (1.9-3.4 ns), turn-on lag 1.7 ns, and code 15 still turns off after the current zero, so the
+  codes rail at 15 (trim_range).
+- On-level (current limit, split from the driver) and error amplifier: the stage spans -0.6 to +47 mA over vcl
+  (R19 met); the error amplifier enters active mode from the onset of conduction with a soft-started target.
+  Open: at 5.0 V the stage's gain at light load (~1 mA/V) leaves the loop slow (phase margin, regulation windows),
+  late turn-offs in current limit give large reverse charge, and AC swings to 7-11 V (R11).
+- CI: ~84 CPU-s per simulated microsecond in active operation against ~45 (doc/runs.md).
+- Everything open is in signoff/pending with its best figure; the review table is doc/design_review.rst.
 
 ## Results of the last sign-off run
 
@@ -96,9 +104,13 @@ into .venv/. `make cosim` builds the trim logic into build/cosim/maprex_trim.so 
 
 An unknown bench or corner, or a missing or truncated raw file, stops with an error that names what exists.
 
-Benches (benches/, plain ngspice decks; their figures are defined in the specification, section 3):
-regulation, eff, load_step, loop, startup, passive, bias_start. Block decks used while designing are in
-benches/blocks/ (they load the kit themselves and are run by hand with `ngspice -b`).
+Benches (benches/, plain ngspice decks; their figures are defined in the specification, section 3, and the
+project's own rows in signoff/maprex.toml): regulation, eff, load_step, loop, startup, passive, bias_start, and the
+project's turnoff (the comparator, driver and switch on a ramp) and stage (the power stage's current at the two ends
+of vcl). doc/benches.md says what each deck does and how the whole-circuit benches are preset; doc/blocks.md how
+each block works. Block decks used while designing are in benches/blocks/ (they load the kit themselves and are run
+by hand with `ngspice -b`). doc/runs.md gives the runs, simulated microseconds and CPU seconds of each bench in the
+last sign-off run (tools/runs_table.py; `make test` writes build/runs.md for its own run).
 
 ## Sign-off
 
@@ -111,5 +123,6 @@ failed is listed in signoff/pending with its reason; SIGNOFF FAIL or ERROR fails
 ## Layout of the repository
 
 analog/ (one block a file, the core and the top), rtl/ (trim logic and its d_cosim wrapper), benches/, tools/
-(measure.py), tests/ (pytest; tests/cases/ is written by tests/gen_cases.py), signoff/, doc/ (review table,
-design-review cases, notes of design failures), runs/ (records of long sweeps).
+(measure.py, runs_table.py, readme_table.py, cpu_seconds.sh), tests/ (pytest; tests/cases/ is written by
+tests/gen_cases.py; tests/faults/ the planted faults), signoff/, doc/ (design_review.rst, the one review table;
+blocks.md, benches.md; notes/ of design failures; runs.md), runs/ (records of long sweeps).

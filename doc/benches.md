@@ -44,3 +44,41 @@ operating value; 1000 if it is not there at the end.
   refuses a run that is off any of them (VOUT at 0 and 50 ns, vcl at 50 ns, both gates off at 0 ns).
 - Simulated time, at the definitions' floors: regulation 3.2 us, eff 3.0 us, load_step 2.9 us (step at 0.4 us),
   startup 6 us.
+
+## Block decks (benches/blocks/, run by hand with `ngspice -b` from a folder with a .spiceinit)
+
+### bias_dc
+
+bias_dc -- bias block at DC: output current against the port voltage (0.5 V .. vout) at vout = 3.3 V and
+2.1 V, and the block's own current (core + start-up) and total with the outputs. Outputs ib_cb, ib_ea,
+ib_det sink from PMOS diodes on the rail; ib_ca is swept by a source. Operating point forced by .nodeset.
+Corner: edit the .lib section and .temp (tt 27, ss -40, ff 105).
+
+### bias_startup
+
+bias_startup -- bias block start-up from a zero state (row bias_start.start_us, spec section 3)
+The rail ramps 0 -> 3.3 V in 20 us (uic, all nodes zero) and is held to 60 us. Each output sinks into a
+diode-connected PMOS from the rail (as the consumers do), through a 0 V probe.
+Operating values: .op of the same circuit at 3.3 V DC, forced onto the running state by .nodeset.
+start_us = time from the rail reaching 2.1 V until every output stays within 10 % of its operating value;
+1000 if never. Corner: edit the .lib section and .temp (tt 27, ss -40, ff 105).
+
+### detector_ramp
+
+detector_ramp -- detector on a slow triangle of vout (0 -> 3.3 -> 0 V in 200 us), with the bias block
+supplying ib_det; all state from zero (uic). Prints the rising and falling thresholds, the highest act and
+act18 below the rising threshold (zero-energy start), the detector's current, and act18 levels.
+Corner: edit the .lib section, .temp and vddl_v (tt 27 1.80, ss -40 1.71, ff 105 1.89).
+
+### erramp_ac
+
+erramp_ac -- error amplifier alone (with the bias block supplying ib_ea): accuracy, gm, open-loop .ac,
+current, slew of vcl, and the passive / low-rail states.
+vout is both the supply and the sensed rail (as in the top level, through a 0 V probe for the current).
+Figures: vmid = vout at which vcl crosses 1.3 V (mid-range: 0.6 V off .. 2.0 V full drive), vcl loaded by
+1 pF; gm = short-circuit d i(vcl)/d vout at vcl = 1.3 V (gm_vs = gm/(4/11) at the divided sense);
+.ac from vout to vcl at vout = vmid: DC gain, gain and phase at 100 kHz and 400 kHz; i_ea at vmid;
+slew of vcl for a +-100 mV step of vout; vcl at vout = 2.1 V (en high) and with en low.
+Corner: edit the .lib section and .temp (tt 27, ss -40, ff 105).
+
+The first cut's comparator and bridge-driver decks were removed with the first-cut comparator and driver; the turn-off path is characterised by benches/turnoff.sp, a sign-off bench.

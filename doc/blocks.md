@@ -73,3 +73,54 @@ the 0.3 ns of each input bridge stands for the routed logic's input path and the
 (with the 0.2 ns output delay of d_cosim, which also keeps XSPICE from scheduling an output in the past); the codes
 leave through 0.2 ns edges scaled to v(vddl), each through ~500 ohm, as a standard-cell output into the DAC
 switches would. d_cosim lists its vectors most significant bit first.
+
+## comparator (analog/comparator.spice)
+
+Ports: inp (AC_x, -0.8..5.5 V), inn (VOUT, Kelvin tap), vout (control supply 2.1..3.4 V), gnd, ibias (sinks 5 uA
+from the bias block), en (= act, VOUT domain), c0..c3 (trim code at VDDL levels, c3 the MSB), vddl, drv (0/vout,
+high = switch on), pol (0/vddl, high = last turn-off early), dl (0/vddl, = drv), w (the switch's well: the body of
+the input pair), wk (the other channel's drv: the wake event).
+
+- Input stage: a common-gate PMOS pair, M1 from inp through R1 (bypassed by the lead capacitor CF, tau ~1 ns: the
+  input is seen as v + tau*dv/dt), M2 a diode from inn through R2 = 2 R1 at half the current, so code 0 trips at
+  zero offset. The gain node d1 is read by the gate of a PMOS MR (no junction of the path sees AC_x, R11), then a NOR
+  with the lock gives drv: input stage, MR, NOR, and the driver's two stages are the four inverting stages of the
+  architecture's turn-off path. A clamp whose gate comes from a replica of MR holds d1 a few tens of mV from MR's
+  trip, so the decision needs little swing.
+- Offsets: while armed a lead current on R2's side (~70 mV, turn-on before AC_x crosses VOUT); while on, after the
+  ~3 ns blanking, the 4-bit DAC (binary fingers, unit ~5 uA awake) on R1's side sets the turn-off advance: code 0 at
+  ~0 mV, code 15 at ~180 mV, LSB ~13 mV (turnoff bench).
+- State beside the path: qd, drv delayed ~3 ns by an RC (blanking after turn-on, polarity window after turn-off);
+  the lock holds drv low after turn-off until AC_x falls below ~1.5 V (one decision a cycle, R6); pol is set "late"
+  while on and can be set "early" only in a ~2 ns window after turn-off, so the AC node's ring cannot decide it.
+- Dynamic bias (R20): ~0.3 uA a branch asleep; ~100 uA in M1's branch from the wake event (the other channel's
+  turn-off, or AC_x above ~1.5 V) to the polarity sample: ~35-45 % duty, ~148 uA mean at tt (turnoff bench).
+- Zero energy: with no bias current or en low, drv stays low.
+
+## driver (analog/driver.spice)
+
+Ports: in (drv), g (switch gate, ~8.3 pF), w (the switch's well), vgl (on-level rail), vout, gnd. Two VOUT-domain
+stages drive a ~6 pF coupling capacitor onto the gate pg of an 800 um pull-up MUP from w (source and body on w), with
+a w-domain keeper latch; no device connects g to VOUT (R21). While on, g goes to vgl through an NMOS (vgl near 0)
+and a PMOS whose gate is pulled to 0 (vgl up to w - |Vtp|); both are off before the pull-up drives. 200 kohm holds
+g on w with no supply. Open (doc/notes/toff-lean2-well-rail.md): pg and the latch's other node sit at 0 while their
+side is active, so MUP, the keeper and MDP see |Vgs| up to w (5.1 V at 5.0 V amplitude in the turnoff bench).
+
+## onlevel (analog/onlevel.spice)
+
+Ports: w (the switch's well), vcl, vout, gnd, vgl. vcl sets a current Iref through a V-I law in the VOUT domain
+(a linear 100 kohm part, a differential pair against 0.3 vout that adds gain near vcl 1.0 V, a steep part above
+~1.6 V); a 1/5000 replica of the switch, a diode on w, carries it, so vgl = w - Vsg(replica) and the switch
+saturates at ~5000 Iref. A follower and an NMOS booster remove the gate's charge at turn-on; a reservoir capacitor
+holds vgl. With Iref = 0, vgl sits on w (the switch truly off: the stage's floor, R19). Above ~21 uA of the V-I
+current a sink pulls vgl toward 0 (full drive); a PMOS gated by vout disables it when w peaks ~1 V above vout, so at
+5.0 V the top of vcl stays a replica limit.
+
+## erramp (analog/erramp.spice)
+
+Ports: vout, gnd, vref, ibias (sinks 5 uA), en (= act), vcl. A folded cascode with an NMOS pair compares the divided
+VOUT (11 res_high_po units, 4/11) with a target vt; vcl rises when VOUT is low. Series Rz (270 kohm) and Cc on vcl
+(type II, R7). Entry into active mode (R16, R22): while en is low vcl is held at 1.00 V by a copy of the on-level's
+V-I device (the onset of conduction, no drive) and vt follows the divided VOUT through a pass gate, so the amplifier
+is balanced at the hand-over; afterwards vt relaxes to VREF through 5 Mohm and 1.2 pF (~6 us). A PMOS clamp from the
+6/11 tap sets vcl's ceiling (~2.8 V), which Cc cannot charge past.
