@@ -5,21 +5,22 @@
 .csparam tstopv={tstop}
 .param t_carrier=0   $ the carrier from t = 0
 .include whole.spice
-.param vcl_pre={vcl_op(amp, fc, iload)}   $ vcl at the operating point
+.param vcl_pre={vcl_op(vdd, amp, fc, iload)} vout_pre={vout_op(vdd, amp, fc, iload)}   $ the operating point (presets.spice)
 .csparam vclv={vcl_pre}
+.csparam voutv={vout_pre}
 rld nl 0 {3.3/iload}
-.ic v(vout)=3.3 v(vload)=3.3 v(ac1)=0.5 v(ac2)=0.5 v(xdut.act)=3.3 v(xdut.act18)=0 v(xdut.xcore.vcl)={vcl_pre}
+.ic v(vout)={vout_pre} v(vload)={vout_pre} v(ac1)=0.5 v(ac2)=0.5 v(xdut.act)=3.3 v(xdut.act18)=0 v(xdut.xcore.vcl)={vcl_pre}
 .save v(xdut.xcore.vcl) v(xdut.xbias.vn)
 .tran 0.5n {tstop} 0 2n
 .control
 run
 write eff.raw
 echo "fc = $&fcv" > eff.txt
-echo "start v(vout) 3.3 0.05 0" >> eff.txt
-echo "start v(vout) 3.3 0.05 50" >> eff.txt
+echo "start v(vout) $&voutv 0.05 0" >> eff.txt
+echo "start v(vout) $&voutv 0.05 50" >> eff.txt
 echo "start v(xdut.xcore.vcl) $&vclv 0.1 50" >> eff.txt
-echo "start v(xdut.ga) 3.3 0.1 0" >> eff.txt
-echo "start v(xdut.gb) 3.3 0.1 0" >> eff.txt
+echo "start v(xdut.ga) $&voutv 0.1 0" >> eff.txt
+echo "start v(xdut.gb) $&voutv 0.1 0" >> eff.txt
 let sim_us = 1e6*tstopv
 print sim_us
 shell $ROOT/tools/cpu_seconds.sh

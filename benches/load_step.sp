@@ -7,11 +7,12 @@
 .csparam tstopv={tstop}
 .param t_carrier=0   $ the carrier from t = 0
 .include whole.spice
-.param vcl_pre={vcl_op(amp, fc, 1e-3)}   $ vcl at the operating point of the 1 mA load before the step
+.param vcl_pre={vcl_op(vdd, amp, fc, 1e-3)} vout_pre={vout_op(vdd, amp, fc, 1e-3)}   $ the operating point of the 1 mA load before the step
 .csparam vclv={vcl_pre}
+.csparam voutv={vout_pre}
 vstep step 0 pwl(0 0 {t_step} 0 {t_step+10n} 1)
 bload nl 0 i=v(nl)*(1/3300 + (1/165 - 1/3300)*v(step))   $ the load resistor, 3.3 kohm to 165 ohm in 10 ns
-.ic v(vout)=3.3 v(vload)=3.3 v(ac1)=0.5 v(ac2)=0.5 v(xdut.act)=3.3 v(xdut.act18)=0 v(xdut.xcore.vcl)={vcl_pre}
+.ic v(vout)={vout_pre} v(vload)={vout_pre} v(ac1)=0.5 v(ac2)=0.5 v(xdut.act)=3.3 v(xdut.act18)=0 v(xdut.xcore.vcl)={vcl_pre}
 .save v(xdut.xcore.vcl) v(xdut.xbias.vn)
 .tran 0.5n {tstop} 0 2n
 .control
@@ -19,11 +20,11 @@ run
 write load_step.raw
 echo "fc = $&fcv" > load_step.txt
 echo "t_step = $&tstepv" >> load_step.txt
-echo "start v(vout) 3.3 0.05 0" >> load_step.txt
-echo "start v(vout) 3.3 0.05 50" >> load_step.txt
+echo "start v(vout) $&voutv 0.05 0" >> load_step.txt
+echo "start v(vout) $&voutv 0.05 50" >> load_step.txt
 echo "start v(xdut.xcore.vcl) $&vclv 0.1 50" >> load_step.txt
-echo "start v(xdut.ga) 3.3 0.1 0" >> load_step.txt
-echo "start v(xdut.gb) 3.3 0.1 0" >> load_step.txt
+echo "start v(xdut.ga) $&voutv 0.1 0" >> load_step.txt
+echo "start v(xdut.gb) $&voutv 0.1 0" >> load_step.txt
 let sim_us = 1e6*tstopv
 print sim_us
 shell $ROOT/tools/cpu_seconds.sh

@@ -1,7 +1,6 @@
 * loop: phase margin and crossover of the error-amplifier loop (specification, section 3: loop.pm_deg; R7, R8)
 .param amp=3.8 fc=14e6 iload=20e-3 vdd=1.8 vref=1.2 lcoil=20e-9 qcoil=30 lbond=1e-9 cload=100e-9
 .param dvcl=60m dvo=50m gm_ps=10m go_ps=1m vcl_op=1.5 iop=20m
-.param vcl0={amp < 4.4 ? (iload > 5m ? (fc > 1e7 ? 2.35 : 2.02) : (fc > 1e7 ? 1.02 : 0.99)) : (iload > 5m ? (fc > 1e7 ? 1.85 : 1.35) : (fc > 1e7 ? 0.93 : 0.86))}
 .param nhold={fc > 1e7 ? 10 : 8} nseg={fc > 1e7 ? 5 : 4} nav=3
 .param t_hold={nhold/fc} t_seg={nseg/fc}
 .csparam fcv={fc}
@@ -11,6 +10,8 @@
 .csparam dvclv={dvcl}
 .csparam dvov={dvo}
 .include env.spice
+.include presets.spice
+.param vcl0={vcl_op(vdd, amp, fc, iload)}   $ the preset: vcl settled in the regulation runs at this corner and condition
 .include ../analog/bridge.spice
 .include ../analog/comparator.spice
 .include ../analog/driver.spice

@@ -15,6 +15,6 @@ vil vload nl 0
 * none across the tank); each comparator's polarity keeper latch in a defined state (left to the operating point it
 * sat metastable at ss -40 C, its d_cosim input bridge did not converge, and ngspice fell back to a transient
 * operating point with VOUT at 0.4 V).
-* vcl at the operating point of amplitude a, carrier f and load i (from the stage's current against vcl, loop bench)
-.func vcl_op(a, f, i) {a < 4.4 ? (i > 5m ? (f > 1e7 ? 2.35 : 2.02) : (f > 1e7 ? 1.02 : 0.99)) : (i > 5m ? (f > 1e7 ? 1.55 : 1.35) : (f > 1e7 ? 0.93 : 0.86))}
+* vcl and VOUT at the operating point of corner, amplitude, carrier and load (generated, tools/op_presets.py)
+.include presets.spice
 .nodeset v(xdut.xcore.xcmpa.px)={vdd} v(xdut.xcore.xcmpb.px)={vdd} v(xdut.pola)=0 v(xdut.polb)=0

@@ -73,6 +73,13 @@ def test_settling_of_a_code_sequence():
     assert index == seq.index(9 if final == 8 else 8)
 
 
+def test_code_still_moving_at_the_end_is_not_settled():
+    # the last cycle is two steps from the mode of the last 16: no settled cycle is left, so no figure
+    seq = [15, 14, 13, 12, 11, 10, 9, 8, 7, 8, 7, 8, 7, 7, 8, 7, 8, 7, 8, 7, 7, 8, 7, 5]
+    with pytest.raises(measure.MeasureError, match="not settled at the end"):
+        measure.settling(seq)
+
+
 def starts_of(name):
     return measure.parse_starts((CASES / f"{name}.txt").read_text())
 

@@ -240,6 +240,9 @@ def settling(samples):
     tail = list(samples[-SETTLE_TAIL:])
     final = max(sorted(set(tail)), key=tail.count)
     away = np.flatnonzero(np.abs(np.asarray(samples) - final) > 1)
+    if len(away) and away[-1] == len(samples) - 1:
+        raise MeasureError(f"the code is not settled at the end of the run: its last cycle reads {samples[-1]}, "
+                           f"more than one step from the final code {final} of the last {SETTLE_TAIL} cycles")
     return (int(away[-1]) + 1 if len(away) else 0), final
 
 
