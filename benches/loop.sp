@@ -35,18 +35,14 @@ vrst rst 0 pwl(0 0 20n 0 21n {vdd})
 vact vact 0 3.3
 vo vout 0 pwl(0 3.3 {t_hold+2*t_seg} 3.3 {t_hold+2*t_seg+1n} {3.3+dvo} {t_hold+3*t_seg} {3.3+dvo}
 + {t_hold+3*t_seg+1n} {3.3-dvo})
-* operating point: from the preset vcl0 (per amplitude, frequency and load), an integrator moves vcl until the output
-* current, low-passed over 300 ns, is iload: d(vint)/dt = 0.5 V/us * tanh(error / (iload/4 + 0.2 mA)); frozen at t_hold
-bif ifo 0 v=i(vo)
-rif ifo ifl 1k
-cif ifl 0 300p
-cint vint 0 1p
-bint 0 vint i={(time < t_hold) ? 1p*0.5e6*tanh((iload - v(ifl))/(0.25*iload + 0.2m)) : 0}
-rint vint 0 1e15
-.ic v(vint)={vcl0} v(ifl)={iload} v(wa)=3.3 v(wb)=3.3 v(ga)=3.3 v(gb)=3.3 v(vgla)=3.3 v(vglb)=3.3
+* operating point: vcl held at the preset vcl0, where the regulation runs of the same corner and conditions settle,
+* for t_hold (the on-level's amplitude sense and reservoir settle), then stepped by +-dvcl. An integrator that sought
+* the load current here instead was misled by the start's charging of wells, gates and the amplitude sense and walked
+* to the foot of the law (ss 5.0 V 14 MHz 0.5 mA: 0.76 V, no crossing; notes: loop-preset-op)
+.ic v(wa)=3.3 v(wb)=3.3 v(ga)=3.3 v(gb)=3.3 v(vgla)=3.3 v(vglb)=3.3
 vstep vs 0 pwl(0 0 {t_hold} 0 {t_hold+1n} {dvcl} {t_hold+t_seg} {dvcl} {t_hold+t_seg+1n} {-dvcl}
 + {t_hold+2*t_seg} {-dvcl} {t_hold+2*t_seg+1n} 0)
-bvcl vcl 0 v=max(0.3, min(2.6, v(vint) + v(vs)))
+bvcl vcl 0 v=max(0.3, min(2.6, {vcl0} + v(vs)))
 * ---------------- part 2: the loop in .ac, broken at vcl (1 MH choke keeps the operating point)
 xea vo2 0 vref ib_ea vo2 vcl_ea erramp
 iea ib_ea 0 5u
@@ -73,7 +69,7 @@ cld2 vl2 0 {cload}
 rld2 vl2 0 {3.3/iload}
 * the act level shifter in the bridge starts decided (tie off): a metastable latch at the operating point corrupts the .ac
 .nodeset v(xbr.tga)=3.3 v(xbr.tgb)=3.3 v(xbr.xa)=0 v(xbr.xb)=0 v(xcmpa.px)={vdd} v(xcmpb.px)={vdd} v(pola)=0 v(polb)=0 v(vo2)=3.3 v(vcl_ea)={vcl0} v(vcl_br)={vcl0}
-.save v(vcl) v(vint) i(vo) v(ac1) v(ac2) v(vcl_ea) v(vcl_br) v(vo2) v(ca0) v(ca1) v(ca2) v(ca3) v(cb0) v(cb1) v(cb2) v(cb3)
+.save v(vcl) i(vo) v(ac1) v(ac2) v(vcl_ea) v(vcl_br) v(vo2) v(ca0) v(ca1) v(ca2) v(ca3) v(cb0) v(cb1) v(cb2) v(cb3)
 .control
 let per = 1/fcv
 let w = navv*per
@@ -92,7 +88,7 @@ meas tran ip avg i(vo) from=$&a1 to=$&b1
 meas tran im avg i(vo) from=$&a2 to=$&b2
 meas tran iup avg i(vo) from=$&a3 to=$&b3
 meas tran idn avg i(vo) from=$&a4 to=$&b4
-meas tran vcl_op_v find v(vint) at=$&tholdv
+meas tran vcl_op_v find v(vcl) at=$&tholdv
 meas tran vac1 max v(ac1)
 meas tran vac2 max v(ac2)
 meas tran code_a avg v(ca3) from=$&a0 to=$&tholdv

@@ -1,0 +1,24 @@
+# Start-up: after the hand-over at ~2.3 V the output climbs slowly (6 MHz) or not at all (14 MHz)
+
+Seen: startup bench at tt 3.8 V, 10 mA (sign-off run on a clean clone of 7b42dd9, and a rerun with vcl, the target,
+the on-level's d1 and fb saved): 6 us after the release VLOAD is at 2.77 V at 6 MHz and 2.14 V at 14 MHz; the
+climb rows of the project's own (peak, overshoot) are therefore not printed at 3.8 V either.
+Cause, from the saved nodes at 14 MHz:
+- The error amplifier does its part: its target relaxes from the divided VOUT towards VREF (soft start, ~6 us) and
+  vcl rises to its ceiling, which scales with VOUT (d5 + Vsg: ~2.03 V at VOUT 2.2 V).
+- The on-level is starved at low VOUT. Its V-I converter hangs from a PMOS mirror diode on VOUT (XMP1, w=4 l=2):
+  at VOUT 2.2 V that diode's Vsg takes ~1.48 V already at a few uA, d1 sits at ~0.72 V, and neither segment above
+  vcl ~1.2 V gets its headroom (the steep one needs d1 >= ~1.5 V). Static deck (w = VOUT + 0.3 V, tt): the switch's
+  Vsg tops out at 1.50 V at VOUT 2.2 V and 1.79 V at 2.6 V, against full drive at 3.3 V.
+- In active mode the well follows max(AC, VOUT), so the body diodes no longer carry the passive current; with the
+  channel held at Vsg ~1.3 V (peaks of 35-40 mA, reverse peaks of 9-12 mA from the late turn-off at low VOUT) the
+  mean current stays below the 10 mA load and VOUT sags from 2.33 to 2.13 V over 6 us at 14 MHz.
+- At 6 MHz the stage keeps up and VOUT follows the soft-started target (~0.1 V/us); 3.3 V would come ~15 us after
+  the release.
+Attempt 1: XMP1-XMP3 ten times wider (w=40 l=2): static Vsg at VOUT 2.2 V up to 1.83 V; in the startup bench
+(tt, 3.8 V) VLOAD 6 us after the release 2.30 V at 14 MHz (2.14 before, now rising at ~40 mV/us) and 2.77 V at
+6 MHz (unchanged). It also steepens the law's top at 3.3 V (Vsg 2.30 V instead of 2.14 V at vcl 2.2 V), which
+moves every operating point; not kept.
+Next: an on-level whose V-I converter works from VOUT 2.1 V (R9), e.g. the sum current mirrored by an NMOS pair
+into a PMOS mirror on w instead of a PMOS diode on VOUT, and an error-amplifier ceiling that does not fall with VOUT
+while the soft-start target is below VREF; a faster soft start once the stage can follow it.
