@@ -99,6 +99,7 @@ let go_ps_ms = 1000*go
 let iout_op_ma = 1000*i0
 let vac_max = max(vac1, vac2)
 print gm_ps_ma_v go_ps_ms iout_op_ma vcl_op_v vac_max
+set gmv = $&gm_ps_ma_v
 alterparam gm_ps = $&gm
 alterparam go_ps = $&go
 alterparam vcl_op = $&vcl_op_v
@@ -111,8 +112,14 @@ let lgdb = db(lg)
 let lgph = 180/pi*cph(lg)
 meas ac fc_loop_hz when lgdb=0 fall=1
 meas ac ph_c find lgph at=fc_loop_hz
-let pm_deg = 180 + ph_c - 360*floor(ph_c/360 + 0.5)
-print fc_loop_hz pm_deg
+* a stage whose averaged transconductance came out negative makes the loop positive feedback at DC: a crossing
+* there would read as a margin above 180 deg, so no margin is printed (the row then fails for want of a value)
+if $gmv > 0
+  let pm_deg = 180 + ph_c - 360*floor(ph_c/360 + 0.5)
+  print fc_loop_hz pm_deg
+else
+  echo "loop: the stage's averaged transconductance is not positive ($gmv mA/V): no phase margin"
+end
 let sim_us = 1e6*(tholdv + 4*tsegv)
 print sim_us
 shell $ROOT/tools/cpu_seconds.sh

@@ -1,7 +1,9 @@
 * startup: hand-over from body-diode to active rectification
 .param amp=3.8 fc=14e6 iload=10e-3 vdd=1.8 vref=1.2 lcoil=20e-9 qcoil=30 lbond=1e-9 cload=100e-9
 .param t_carrier=14u   $ the run proper starts at a carrier zero crossing after the threshold ramp (84 periods at 6 MHz, 196 at 14 MHz)
-.param tstop={t_carrier + 6u}          $ act rises within ~1 us; the chatter count needs 5 us after it
+* the chatter count needs 5 us after act rises (0.06-0.10 us after the release at every corner in the sign-off run on
+* 7b42dd9); measure.py refuses a run that ends sooner
+.param tstop={t_carrier + 5.3u}
 .param vhold=2.0                  $ VOUT before the release: below the falling threshold, so act stays low
 .csparam fcv={fc}
 .csparam tonv={t_carrier}

@@ -44,15 +44,15 @@ operating value; 1000 if it is not there at the end.
   the coil at rest.
 - Every deck writes its presets beside its raw file as 'start VECTOR VALUE TOL T_NS' lines; tools/measure.py
   refuses a run that is off any of them (VOUT at 0 and 50 ns, vcl at 50 ns, both gates off at 0 ns).
-- Simulated time, at the definitions' floors: regulation 3.2 us (4.2 us at 5.0 V and 20 mA, where the loop's tail
-  is slow: doc/notes/regulation-5v-preset.md), eff 3.0 us, load_step 2.9 us (step at 0.4 us), startup 6 us after
-  the release.
+- Simulated time, at the definitions' floors: regulation 3.2 us (4.0 us at 5.0 V, 14 MHz and 20 mA, where the
+  loop's tail is slow: doc/notes/regulation-5v-preset.md), eff 3.0 us, load_step 2.9 us (step at 0.4 us), startup
+  5.3 us after the release (5 us after act rises, which it does 0.06-0.10 us after the release).
 
 ## loop (loop.pm_deg, R7, R8)
 
 Part 1, transient: the power stage (bridge, comparators, drivers, on-levels, trim logic) with VOUT held by a
 source and vcl forced: at the preset vcl (benches/presets.spice) for 8-10 carrier cycles, then +dvcl, -dvcl, and
-VOUT +dvo, -dvo, each for 4-5 cycles; the stage's transconductance and output conductance are the differences of
+VOUT +dvo, -dvo, each for 4 cycles; the stage's transconductance and output conductance are the differences of
 the mean currents over the last 3 cycles of each segment. Part 2, .ac: the error amplifier with the averaged
 stage (that transconductance and conductance, half a carrier period of delay as a second-order Pade all-pass), the
 load, bond wire and load capacitor; the loop is broken at vcl through a 1 MH choke and a 1 F injection, and pm_deg

@@ -15,7 +15,8 @@ regulation runs found their window, 3.284-3.312 V. Two did not:
 - tt 5.0 V, 14 MHz, 20 mA: from the preset (vcl 1.37 V, VOUT 3.311 V, the end of a 6-us run) vcl climbed to 1.52 V
   and VLOAD's mean fell to 3.283 V in the first 1.5 us, then stayed within 2 mV: the stage's mean current changes
   little over 1.35-1.52 V here, so the loop's tail is slow and the end of one run is not a sharp operating point.
-  The window test passes from ~2.8 us; the regulation deck runs 4.2 us at 5.0 V and 20 mA (3.2 us elsewhere).
+  The window test passes from ~2.8 us; the regulation deck runs 4.0 us at 5.0 V, 14 MHz and 20 mA (3.2 us elsewhere;
+  in the sign-off run on 7b42dd9, at 4.2 us, the windows there began at 2.0-2.7 us).
 - ff 5.0 V, 6 MHz, 20 mA: VOUT is not under the loop's control. From vcl 1.38 V the loop went to 1.76 V and VOUT crept
   up from 3.25 V at ~6 mV/us; from 1.74 V it went to 2.1 V, and from 2.1 V VOUT rose to 3.46 V within 0.3 us and
   then fell at ~20 mV/us with vcl at 1.1 V. Over 1.1-2.1 V the stage's current hardly follows vcl, and VOUT moves
