@@ -26,17 +26,17 @@ README's results section, unless a block deck is named; "open" items are on sign
        and body on w); on = gate at vgl from the on-level block.
      - regulation_high at 5.0 V, 0.5 mA (locked row); stage.stage_min_ma (project row: the stage's floor with vcl at
        its bottom)
-     - open at 5.0 V: the off level is the well (MUP) and the stage's floor at the bottom of vcl is -0.3 to -0.6 mA
-       (met, stage bench at tt), but the 5.0 V regulation runs at 0.5 mA find no settled window at tt 6 MHz and ss
-       (signoff/pending, regulation rows)
+     - met at 5.0 V, 0.5 mA: the off level is the well (MUP); the stage's floor at the bottom of vcl is -0.61 to -0.31
+       mA (stage bench, tt) and the 5.0 V regulation runs at 0.5 mA hold 3.299-3.303 V at every corner
    * - R2
      - With the well on VOUT the drain-well diode bypasses the regulation at 5.0 V and pushes VOUT to 3.4-3.6 V.
      - critical
      - Active mode: wells from the self-driven selector max(AC, VOUT) (gated a threshold below VOUT); passive: wells
        tied to VOUT. Junction areas on every power device.
      - regulation rows at 5.0 V; passive bench (threshold_margin) shows the body diodes rectify
-     - partly met: passive bench shows the body diodes rectify (threshold_margin 481-530 mV at every corner); the 5.0
-       V regulation rows are open (signoff/pending)
+     - partly met: passive bench shows the body diodes rectify (threshold_margin 481-530 mV at every corner); regulation
+       at 5.0 V met at 11 of 12 conditions (3.280-3.312 V); ff 5.0 V, 6 MHz, 20 mA finds no settled window, VOUT moving
+       with the load's own time constant while the stage hardly follows vcl (signoff/pending, regulation rows)
    * - R3
      - Turn-on lag eats the conduction window at 3.8 V, 14 MHz (42 mA at 0 ns lag, 15 mA at 6 ns).
      - major
@@ -75,16 +75,18 @@ README's results section, unless a block deck is named; "open" items are on sign
      - critical
      - Type-II network on vcl (Rz in series with Cc); the .ac keeps the on-levels' load on vcl.
      - phase_margin at its 8 conditions (locked row), loop bench
-     - partly met: phase margin 71-83 deg at the four 3.8 V points and 56 deg at 5.0 V, 6 MHz, 20 mA at tt; open at
-       5.0 V, 0.5 mA and 5.0 V, 14 MHz, 20 mA (signoff/pending: phase_margin)
+     - partly met: phase margin 54-119 deg at 23 of 24 points over the corners (loop bench, vcl held at the regulation
+       presets); ff 5.0 V, 14 MHz, 20 mA prints none, its averaged stage transconductance being negative
+       (signoff/pending: phase_margin)
    * - R8
      - The stage transconductance spreads ~6x over 0.5-20 mA: one crossover fails either phase margin or droop.
      - major
      - The stage is a current limit set by vcl through a replica; the loop bench prints the crossover at each
        condition.
      - loop.fc_loop_hz printed at the 8 conditions; load_step rows
-     - open: crossover 180-380 kHz at 3.8 V, 17-22 kHz at 5.0 V, 0.5 mA and 578 kHz at 5.0 V, 6 MHz, 20 mA (loop
-       bench at tt); the stage's gain spans 0.9-58 mA/V; load_step rows open at 4 of 12 conditions
+     - open: crossovers 53-809 kHz over the 23 points, the stage's gain 6.4-65 mA/V at the presets; load_step met at 5.0
+       V (35-66 mV), open at 3.8 V (103-184 mV, recovery 2.5 us at tt and ss) after three attempts (doc/notes/load-step-
+       droop-attempts.md)
    * - R9
      - Passive output at ss -40 C is ~2.50 V; blocks must act from 2.1 V.
      - major
@@ -99,7 +101,7 @@ README's results section, unless a block deck is named; "open" items are on sign
      - major
      - Preset starts, simulated time per bench at the definitions' floors, CPU measured per run.
      - doc/runs.md from the sign-off run; CI wall time in the closing note
-     - open: see R17 and R23 (doc/runs.md)
+     - open: see R17 and R23 (doc/runs.md: 207.8 CPU-minutes, wall time 1758 s on 8 cores)
    * - R11
      - On mode and well changes AC can pass 5.5 V, the gate rating of the opposite low-side NMOS.
      - major
@@ -118,8 +120,8 @@ README's results section, unless a block deck is named; "open" items are on sign
      - minor
      - Shares moved (gate drive 6 mW, conduction 11 mW); 5 mm switches (8.3 pF).
      - efficiency; eff prints pgate_mw
-     - met at 3.8 V: efficiency 80.7-87.6 % at 3.8 V, 14 MHz, 20 mA over the corners, gate drive 2.6 mW at tt (eff
-       bench)
+     - met at 3.8 V: efficiency 83.4-86.1 % at 3.8 V, 14 MHz, 20 mA over the corners, gate drive 2.6-4.3 mW (eff bench);
+       at 5.0 V 58-63 % with the late turn-off (R4)
    * - R14
      - The first cut's turn-off chain took 4.6-5 ns from threshold to switch off; turn-offs came at the current peak
        or several ns late (+329 mA reverse).
@@ -143,33 +145,35 @@ README's results section, unless a block deck is named; "open" items are on sign
      - critical
      - en low holds vcl at the bottom of its range (zero drive); the loop raises it.
      - startup at 5.0 V (project rows handover_peak_5v, handover_overshoot_5v)
-     - met at 3.8 V: hand-over from vcl's hold at the onset of conduction, peak 1.8x the regulated peak at tt; the
-       5.0 V rows are not measured within the bench's window (signoff/pending: handover_peak_5v)
+     - partly met: the hand-over starts from vcl's hold with no full-drive pulse and every startup run completes; after
+       it the on-level is starved at VOUT ~2.3 V and the output ends the run at 2.16-2.81 V, so the climb rows are not
+       measured (signoff/pending: handover_peak_5v; doc/notes/startup-climb-low-vout.md)
    * - R17
      - Complete whole-circuit runs took 500-830 CPU-s; ~90 needed, past CI's limit.
      - major
      - Lean comparator (62 transistors against 125), preset starts, windows no longer than defined, a CPU figure
        printed by every deck, doc/runs.md generated from the sign-off run.
      - doc/runs.md; the closing note's CPU total
-     - open: ~84 CPU-s per simulated us in active operation, ~350-410 CPU-minutes for make test (doc/runs.md;
-       signoff/pending: ci_budget)
+     - open: 207.8 CPU-minutes of ngspice for make test against 200 (doc/runs.md), ~40 CPU-s per simulated us in active
+       operation (target ~45), wall time 1758 s on 8 cores (signoff/pending: ci_budget)
    * - R18
      - The operating point at ss failed and every ss run began with VOUT at 0.41 V.
      - critical
      - Cause found: the comparators' polarity keeper latch metastable at DC and the d_cosim bridge behind it; presets
        of the latches and AC nodes (benches/whole.spice).
      - measure.py start check (test cases start_fallback, start_latch); every ss figure
-     - fixed: cause found (polarity keeper latch metastable at DC, its d_cosim bridge not converging; floating
-       outputs and an act preset fighting the detector in the startup bench); every ss run starts from its presets
-       (start check)
+     - fixed: cause found (polarity keeper latch metastable at DC, its d_cosim bridge not converging; floating outputs
+       and an act preset fighting the detector in the startup bench); every ss run starts from its presets (start
+       check); vcl and VOUT preset per corner and condition from settled regulation runs (benches/presets.spice,
+       tools/op_presets.py)
    * - R19
      - Light load does not regulate: the stage's minimum current is above the load.
      - critical
      - The on-level block puts vgl on w when vcl is at its bottom (switch truly off); the stage's floor is a project
        row.
      - stage.stage_min_ma (project row), regulation at 0.5 mA
-     - met on the stage bench at tt: -0.61 to -0.31 mA at the bottom of vcl, 27.8-47.1 mA at the top; regulation at
-       0.5 mA met at 3.8 V at every corner
+     - met on the stage bench at tt: -0.61 to -0.31 mA at the bottom of vcl, 27.8-47.1 mA at the top; regulation at 0.5
+       mA met at both amplitudes, both carriers and every corner (3.299-3.303 V)
    * - R20
      - Dynamic bias from arming is high ~95 % of the period: control current ~470 uA.
      - major
@@ -192,14 +196,17 @@ README's results section, unless a block deck is named; "open" items are on sign
        while en is low.
      - project rows handover_peak_5v, handover_overshoot_5v (startup at 5.0 V, 6 and 14 MHz)
      - open: target follows the divided VOUT while en is low and relaxes to VREF (~6 us), ceiling clamp on vcl; the
-       5.0 V hand-over rows are not measured (the climb outlasts the bench's window)
+       climb after the hand-over ends below the regulation window at every corner (see R16), so the 5.0 V hand-over rows
+       are not measured
    * - R23
      - The CPU figure per run had no basis: ~270 simulated us need ~45 CPU-s per us.
      - major
      - Rate measured on the revised circuit; each bench at its floor (regulation 3.2 us, eff 3.0 us, load_step 2.9
        us, startup 6 us).
      - doc/runs.md
-     - open: rate measured (doc/runs.md); each bench at its definition's floor; total above the budget (see R17)
+     - open: rate measured, ~40 CPU-s per simulated us in active operation (doc/runs.md); each bench at its definition's
+       floor (regulation 4.0 us only at 5.0 V, 14 MHz, 20 mA; startup 5.3 us after the release); total 207.8 CPU-minutes
+       (see R17)
    * - R24
      - A checked start alone turns the ss failure into an error; uic leaves latches at 0 V.
      - critical
@@ -226,7 +233,7 @@ README's results section, unless a block deck is named; "open" items are on sign
      - Selector gated a threshold below VOUT; source tie while on; 4 pF well decap; the turn-off charge from w is
        small against the decap.
      - stage.stage_min_ma; regulation at 0.5 mA, 5.0 V
-     - partly met: stage floor met (stage bench); 5.0 V light-load regulation open (signoff/pending)
+     - met: stage floor (stage bench) and regulation at 0.5 mA, 5.0 V at every corner (3.299-3.303 V)
    * - case 4
      - The control-current probe misses current entering the comparators through inp, inn and VDDL.
      - minor

@@ -23,6 +23,8 @@ ACTIVE = ("spec/regulation", "spec/eff", "spec/load_step")   # the whole circuit
 def runs(folder):
     """(group, point, cpu_s, sim_us) of every run.log under a sign-off run's folder."""
     for log in sorted(pathlib.Path(folder).rglob("run.log")):
+        if not (log.parent / "run.sp").is_file():   # signoff's own log of a fault's rerun, not an ngspice run
+            continue
         rel = log.relative_to(folder).parts
         group, point = "/".join(rel[:-2]) or ".", rel[-2]
         text = log.read_text(errors="replace")
