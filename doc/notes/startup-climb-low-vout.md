@@ -19,6 +19,11 @@ Attempt 1: XMP1-XMP3 ten times wider (w=40 l=2): static Vsg at VOUT 2.2 V up to 
 (tt, 3.8 V) VLOAD 6 us after the release 2.30 V at 14 MHz (2.14 before, now rising at ~40 mV/us) and 2.77 V at
 6 MHz (unchanged). It also steepens the law's top at 3.3 V (Vsg 2.30 V instead of 2.14 V at vcl 2.2 V), which
 moves every operating point; not kept.
+Attempt 2: XMP1-XMP3 with source and body on the well w instead of VOUT (w >= VOUT, and higher while the switch
+conducts). Static (w = VOUT + 0.3 V): Vsg up to 1.66 V at VOUT 2.2 V, the law at 3.3 V within 0.03 V of the present
+one. Startup bench (tt, 3.8 V, 5.3 us after the release): VLOAD holds at 2.22 V at 14 MHz (no sag, no climb) and
+ends at 2.69 V at 6 MHz; the switch's Vsg in the run stays at 1.31-1.32 V against ~1.6 V static, so a second limit
+sits in the on-level's dynamics (level diode at 2 Iref, the 40 pF reservoir to w, the booster) at low VOUT. Not kept.
 Next: an on-level whose V-I converter works from VOUT 2.1 V (R9), e.g. the sum current mirrored by an NMOS pair
 into a PMOS mirror on w instead of a PMOS diode on VOUT, and an error-amplifier ceiling that does not fall with VOUT
 while the soft-start target is below VREF; a faster soft start once the stage can follow it.
