@@ -24,6 +24,12 @@ conducts). Static (w = VOUT + 0.3 V): Vsg up to 1.66 V at VOUT 2.2 V, the law at
 one. Startup bench (tt, 3.8 V, 5.3 us after the release): VLOAD holds at 2.22 V at 14 MHz (no sag, no climb) and
 ends at 2.69 V at 6 MHz; the switch's Vsg in the run stays at 1.31-1.32 V against ~1.6 V static, so a second limit
 sits in the on-level's dynamics (level diode at 2 Iref, the 40 pF reservoir to w, the booster) at low VOUT. Not kept.
-Next: an on-level whose V-I converter works from VOUT 2.1 V (R9), e.g. the sum current mirrored by an NMOS pair
-into a PMOS mirror on w instead of a PMOS diode on VOUT, and an error-amplifier ceiling that does not fall with VOUT
-while the soft-start target is below VREF; a faster soft start once the stage can follow it.
+Block deck (benches/blocks/onlevel_stage.sp with VOUT held at 2.2 V and vcl at 2.0 V, tt, 3.8 V, 14 MHz, codes 15, the
+on-level's nodes saved): d1 stays at 0.73-0.74 V all cycle (XMP1 takes 1.46 V of the 2.2 V), the level diode's Vsg
+(w - vgl) is 1.17-1.20 V, the switch conducts 4-21 mA; the amplitude sense fb sits at 1.03-1.06 V, because w swings
+~1.6 V above VOUT here as it does at 5.0 V in regulation, so XMFS also holds the full-drive sink off (d3 <= 0.21 V).
+Both limits act at low VOUT: the starved V-I and the amplitude sense that reads the start-up swing as a high amplitude.
+Next: an on-level whose V-I converter works from VOUT 2.1 V (R9), e.g. the sum current mirrored by an NMOS pair into
+a PMOS mirror on w instead of a PMOS diode on VOUT, an amplitude sense referred to the regulated level rather than
+to VOUT (or released while the soft-start target is below VREF), and an error-amplifier ceiling that does not fall
+with VOUT while the soft-start target is below VREF; a faster soft start once the stage can follow it.
