@@ -23,21 +23,25 @@ US = 1e-6
 PARAM = re.compile(r"^\.param (amp|fc|iload|vdd)=([0-9.eE+-]+)\s*$", re.M)
 
 
-def entry(run, settled=True):
-    """((corner vdd, amp, fc, iload), vcl, vout) of one run folder."""
+def key_of(run):
+    """(corner vdd, amp, fc, iload) of one run folder, from its deck."""
     params = {}
     for name, value in PARAM.findall((run / "run.sp").read_text()):
         params.setdefault(name, float(value))   # the first definition is signoff's, and the one ngspice keeps
+    return tuple(params[k] for k in ("vdd", "amp", "fc", "iload"))
+
+
+def entry(run):
+    """(vcl, vout) at the settled end of one run folder."""
     w = measure.Waves(run / "regulation.raw")
     t = w.t
     end = t[-1]
     drift = measure.mean(t, w["vload"], end - US, end) - measure.mean(t, w["vload"], end - 2 * US, end - US)
-    if settled and abs(drift) >= 5e-3:
+    if abs(drift) >= 5e-3:
         raise SystemExit(f"{run}: the 1-us mean of VLOAD still moves {1e3 * drift:.1f} mV at the end; not settled")
     vcl = measure.mean(t, w["v(xdut.xcore.vcl)"], end - US, end)
     vout = measure.mean(t, w["vout"], end - US, end)
-    key = tuple(params[k] for k in ("vdd", "amp", "fc", "iload"))
-    return key, vcl, vout
+    return vcl, vout
 
 
 def tree(entries, index, levels):
@@ -66,12 +70,12 @@ def main(argv):
     runs = {}
     for folder in folders:
         for raw in sorted(folder.rglob("regulation.raw")):
-            runs[entry(raw.parent, settled=False)[0]] = raw.parent
+            runs[key_of(raw.parent)] = raw.parent
     if not runs:
         raise SystemExit(f"no regulation runs under {', '.join(map(str, folders))}")
     vcl, vout = {}, {}
     for key, run in runs.items():
-        _, vcl[key], vout[key] = entry(run)
+        vcl[key], vout[key] = entry(run)
     levels = [("c", [1.71, 1.80, 1.89]), ("a", [3.8, 5.0]), ("f", [6e6, 14e6]), ("i", [0.5e-3, 1e-3, 20e-3])]
     if len(vcl) != 36:
         raise SystemExit(f"{len(vcl)} operating points found, 36 needed (3 corners x 2 amplitudes x 2 carriers x 3 loads)")
