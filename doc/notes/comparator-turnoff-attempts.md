@@ -55,6 +55,17 @@ Candidate (comparator 75 transistors with port wk, driver unchanged 13), same de
 | dl pulses min / max | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 |
 | icmp_ua | 148.6 | 148.4 | 139.3 | 96.3 | <= 150 |
 
+The table above comes from the block deck as it stood while the candidate was designed. The sign-off's turnoff bench
+(benches/turnoff.sp, `signoff sim signoff/maprex.toml turnoff --corner C`, run on 4954524) gives for the same circuit:
+
+| figure | tt 27 | ss -40 | ff 105 | ss -40, VOUT 2.1 V |
+|---|---|---|---|---|
+| toff_ns_100_tri / 20_tri | 1.40 / 2.78 | 0.97 / 2.05 | 1.94 / 2.79 | 2.68 / 3.31 |
+| toff_ns_100_sat / 20_sat | 1.94 / 3.23 | 1.52 / 3.13 | 2.35 / 3.43 | (not meaningful) |
+| ton_ns | 1.72 | 1.34 | 2.13 | 2.59 |
+| adv0 / adv15 / lsb max (mV) | -1.4 / 181 / 12.8 | +1.1 / 191 / 13.4 | -0.0 / 173 / 12.0 | +8.7 / 176 / 12.1 |
+| icmp_ua | 148.6 | 148.8 | 138.7 | 94.1 |
+
 pol agrees with the sign of the coil current at turn-off in 6 of 6 cycles at tt, ss and ff (3.8 V triode run: late
 at code 0, early at 8 and 15; 5.0 V saturated run: late at all three); at VOUT 2.1 V code 8 (+4 mA) reads late.
 At tt, 100 mV/ns: crossing -> drv 0.66 ns (n1 at 0.45), drv -> gate at w - 1 V 0.77 ns; at 20 mV/ns the comparator
