@@ -10,16 +10,17 @@ XMK1 nwk wk hb vout sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.
 XMK2 vbn wkd nwk vout sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6          $ ... for ~5 ns, until AC_x wakes it (aib)
 XIW wk wkd vout gnd lcmp_inv wn=0.42 wp=0.42 l=3                                                     $ wkd = !wk with a slow rise: the wake pulse
 XCW wkd gnd sky130_fd_pr__cap_mim_m3_1 w=3 l=3                                                       $ ~20 fF: sets the ~5 ns pulse with the 0.42/3 pull-up
-XCK ai vbn sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5                                                    $ ~25 fF: the wake edge of ai lifts vbn at once (bias up sooner)
+XCK ai vbn sky130_fd_pr__cap_mim_m3_1 w=2 l=2                                                        $ ~8 fF: the wake edge of ai lifts vbn at once; 25 fF tripped the current comparator after blanking at ss -40 C, 16 fF lost pol at ff
 XMNB vbn vbn gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=5.2 ps=5.2           $ bias diode, 1/10 of each sink
-* ---- input stage: common gate, M1 from inp, M2 diode from inn, both in the switch's well; gain node d1 ----
+* ---- input stage: common gate, M1 from inp, M2 diode from inn, both in the switch's well; decision node d1 ----
 XR1 inp s1 gnd sky130_fd_pr__res_high_po w=1 l=6                                                    $ 2.3 kohm: LSB = R1 x 5 uA
-XCF inp s1 sky130_fd_pr__cap_mim_m3_1 w=25 l=25                                                      $ 1.25 pF across R1: the lead term (v + tau dv/dt), tau ~R1*CF*gmR1/(1+gmR1)
+XCF inp s1 sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5                                                  $ 1.4 pF across R1: the lead term (v + tau dv/dt); 1.57 pF lost the thresholds at ss -40 C (turn-on memory)
+XMSH s1 inp vout gnd sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=5.8 pd=44 ps=44          $ off within ~1 V of VOUT (body at 0); in the saturated 5.0 V case it returns R1's current to VOUT
 XR2 inn s2 gnd sky130_fd_pr__res_high_po w=1 l=12                                                   $ 2 x R1 at half the current: same drop, code 0 at zero offset
-XM1 d1 vg s1 w sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 nf=4 ad=7.3 as=7.3 pd=54 ps=54                $ input device, ~100 uA awake; L=1 for low DIBL; W 2.5 x M2 at 2 x its current (with MS1 below) centres code 0
-XM2 vg vg s2 w sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 nf=2 ad=2.9 as=2.9 pd=23 ps=23                $ diode of the pair at half M1's current and width (same density)
+XM1 d1 vg s1 w sky130_fd_pr__pfet_g5v0d10v5 w=32 l=1 nf=4 ad=4.6 as=4.6 pd=36 ps=36                  $ input device, ~100 uA awake; L=1 for low DIBL; 1.6 x M2 at 2 x its current: the density step cancels the d1-vg drift of code 0 between -40 and 105 C
+XM2 vg vg s2 w sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 nf=2 ad=2.9 as=2.9 pd=23 ps=23                $ diode of the pair at half M1's current
 XMS2 vg vbn gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=21 ps=21               $ 5x diode: 2.5 / 50 uA
-XMS1 d1 vbn gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=19.3 l=1 nf=2 ad=2.8 as=2.8 pd=22 ps=22            $ M1's sink, ~97 uA awake: 3.5 % under 2 x MS2 for the clamp current left at the trip (code 0 at zero offset)
+XMS1 d1 vbn gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=17.85 l=1 nf=2 ad=2.6 as=2.6 pd=20 ps=20          $ M1's sink, ~90 uA awake: with M1's width, code 0 at +1 mV tt, +3 ss, 0 ff
 * ---- offsets: lead on s2 while armed/blanking, code DAC on s1 while on after blanking ----
 XML s2 vbn nl gnd sky130_fd_pr__nfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.6 ps=6.6             $ ~15 uA awake: turn-on lead R2 x 15 uA ~70 mV
 XMLE nl ens nl2 gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6           $ lead only while enabled ...
@@ -37,19 +38,25 @@ XMDQ nc2 qd gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=24 l=0.5 nf=2 ad=3.5 as=3.5 p
 * ---- wake / release sense: ai = min(inp, vout - Vtn) ----
 XMA inp vout ai gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4        $ limits the sensed AC_x to vout - Vtn
 XIA ai aib vout gnd lcmp_inv wn=1 wp=0.42                                                          $ aib low when AC_x > ~1.5 V: wake, and no release above
-* ---- path: d1 -> MR (PMOS common source, reads by its gate: R11) -> NOR with the lock -> drv ----
-XMQ1 q1 q1 vout vout sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=9.2 ps=9.2            $ replica of MR at its trip density (1 uA/um): q1 = MR's trip level at every corner
-XMQ2 q2 q2 q1 q1 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=2.9 pd=23 ps=23           $ one Vsg lower at 0.2 uA/um (own well): sets the clamp's gate
-XMQS q2 vbn gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=1 ad=0.24 as=0.24 pd=2.3 ps=2.3          $ ~4 uA awake (0.42 of the bias diode)
-XMCL ncl q2 d1 d1 sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=21 ps=21             $ clamp d1 at q2 + Vsg: denser than MQ2 from ~2 uA, so d1 rests tens of mV above MR's trip, ~0.3 V at 80 uA (M1 stays saturated)
-XMCS ncl vbn gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 nf=2 ad=2.3 as=2.3 pd=19 ps=19        $ clamp current limited to ~80 uA awake: holds d1 from ~0.25 V above the threshold (saturated 5.0 V case)
-XMR n1 d1 vout vout sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=2.9 pd=23 ps=23              $ reads d1 by its gate (R11); 20 um: n1 rises with ~0.2 V less of d1 below the trip
-XMRS n1 vbn nrs gnd sky130_fd_pr__nfet_g5v0d10v5 w=12 l=1 nf=2 ad=1.74 as=1.74 pd=13 ps=13         $ 60 uA awake pulls n1 low on turn-on ...
-XMRQ nrs qn gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=9.2 ps=9.2           $ ... only while off: no fight with MR at turn-off
-XMB1 n1 drv nb gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=5.2 ps=5.2              $ blanking: n1 held low from turn-on ...
-XMB2 nb rcn gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=5.2 ps=5.2             $ ... until qd (~3 ns): no turn-off on the turn-on ring
-XMRK n1 vbn gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=9.2 ps=9.2             $ 20 uA keeps n1 low while on (MR's trip current); no bias: n1 stays high, drv low
-XNO n1 x drv vout gnd lcmp_nor2 wn=3 wp=10                                                         $ drv = !n1 & !x; x = lock after turn-off or en low
+XIAW aib awk vout gnd lcmp_inv wn=0.42 wp=0.84                                                       $ awk = !aib at full swing: the decision inverter's footer
+* ---- path: d1 -> current comparator (inverter XT, source follower MFP from n1 back onto d1) -> NOR with the lock -> drv ----
+* while on, d1 stays within ~0.2 V of XT's trip and the sign of M1's current minus MS1 and the DAC decides n1 (high = off);
+* while off, d1 falls to ~0 (no follower from VOUT: with no bias current n1 stays high and drv low)
+XTN n1 d1 nt gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=5.2 ps=5.2                $ decision inverter; its crowbar flows only near the trip (on, AC_x high): ~10-20 uA mean
+XTP n1 d1 vout vout sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=11 ps=11               $ trip ~1.65 V at 3.3 V: d1 near vg (M1 and M2 at like Vds); 2 x the 1/2.5 um pair: -0.15 ns turn-off
+XTF nt awk gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.3 as=2.3 pd=17 ps=17                  $ footer on while AC_x is above ~1.5 V: no crowbar asleep, n1 then floats high (off)
+XTF2 nt vbn gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=9.2 ps=9.2               $ ~20 uA footer with the bias: at VOUT 2.1 V, ss, awk does not rise and this alone decides (turn-on 3.5 ns)
+XMFL nfl vbn gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 nf=2 ad=2.3 as=2.3 pd=19 ps=19            $ MFP's current limited to ~80 uA awake: beyond it d1 rises and M1 goes triode (saturated 5.0 V case: 150 uA row)
+XMFP nfl n1 d1 d1 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=5.2 ps=5.2               $ sinks the excess while M1 > sink (on): d1 = n1 + Vsg; own well on d1; 2 um keeps n1's load small
+XMB1 d1 qn nb vout sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.6 ps=2.6                $ blanking: tens of uA into d1 from turn-on ...
+XMB2 nb qd vout vout sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.6 ps=2.6              $ ... until qd (~3 ns): no turn-off on the turn-on ring
+XPW1 d1 qn npw gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6              $ polarity window (qn & qe): ~10 uA out of d1, so the switch's own turn-off kick ...
+XPW2 npw qe npw2 gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6            $ ... (AC_x +50 mV for ~0.3 ns) does not read as "early"; also holds n1 high against the lock race
+XPW3 npw2 vbn gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=5.2 ps=5.2             $ the bias diode's size: ~10 uA awake (20 uA read +2 mA at ss as "late")
+XNN1 drv n1 gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.3 as=2.3 pd=17 ps=17                 $ NOR drv = !n1 & !x; 8 um: trip ~1.2 V, close above n1's on-level (slow ramps: 1.64 -> 1.54 ns at 4 -> 8 um)
+XNN2 drv x gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=5.2 ps=5.2              $ lock: drv is already low when x rises
+XNP1 nm x vout vout sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=21 ps=21                $ series pull-up (turn-on) ...
+XNP2 drv n1 nm vout sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=21 ps=21                $ ... as the first cut's NOR
 * ---- state beside the path ----
 XIQ drv qn vout gnd lcmp_inv wn=0.42 wp=0.84                                                       $ qn = !drv
 XRQ qn rcn gnd sky130_fd_pr__res_high_po w=0.35 l=100                                              $ 100 kohm of the ~3 ns delay
