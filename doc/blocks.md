@@ -81,20 +81,24 @@ from the bias block), en (= act, VOUT domain), c0..c3 (trim code at VDDL levels,
 high = switch on), pol (0/vddl, high = last turn-off early), dl (0/vddl, = drv), w (the switch's well: the body of
 the input pair), wk (the other channel's drv: the wake event).
 
-- Input stage: a common-gate PMOS pair, M1 from inp through R1 (bypassed by the lead capacitor CF, tau ~1 ns: the
+- Input stage: a common-gate PMOS pair, M1 from inp through R1 (bypassed by the lead capacitor CF, 1.4 pF: the
   input is seen as v + tau*dv/dt), M2 a diode from inn through R2 = 2 R1 at half the current, so code 0 trips at
-  zero offset. The gain node d1 is read by the gate of a PMOS MR (no junction of the path sees AC_x, R11), then a NOR
-  with the lock gives drv: input stage, MR, NOR, and the driver's two stages are the four inverting stages of the
-  architecture's turn-off path. A clamp whose gate comes from a replica of MR holds d1 a few tens of mV from MR's
-  trip, so the decision needs little swing.
+  zero offset. M1's drain d1 is a current comparator's input (after Traff): an inverter XT reads d1 by its gate (no
+  junction of the path sees AC_x, R11) and a PMOS source follower from its output n1 sinks M1's excess back from d1,
+  so while on d1 stays near XT's trip and the sign of M1's current minus its sink and the DAC decides n1; a NOR with
+  the lock gives drv: XT, NOR and the driver's two stages are the four inverting stages of the architecture's
+  turn-off path. While off d1 falls to ~0 V; with no bias current n1 stays high and drv low. XT's footer is on while
+  AC_x is above ~1.5 V (plus a ~20 uA footer from the bias for VOUT 2.1 V). In the saturated 5.0 V case an NMOS
+  gated by AC_x returns R1's current to VOUT and the follower is limited to ~80 uA.
 - Offsets: while armed a lead current on R2's side (~70 mV, turn-on before AC_x crosses VOUT); while on, after the
   ~3 ns blanking, the 4-bit DAC (binary fingers, unit ~5 uA awake) on R1's side sets the turn-off advance: code 0 at
   ~0 mV, code 15 at ~180 mV, LSB ~13 mV (turnoff bench).
 - State beside the path: qd, drv delayed ~3 ns by an RC (blanking after turn-on, polarity window after turn-off);
   the lock holds drv low after turn-off until AC_x falls below ~1.5 V (one decision a cycle, R6); pol is set "late"
-  while on and can be set "early" only in a ~2 ns window after turn-off, so the AC node's ring cannot decide it.
+  while on and can be set "early" only in a ~2 ns window after turn-off, so the AC node's ring cannot decide it; a
+  ~10 uA sink from d1 in that window keeps the switch's own turn-off kick from reading as "early".
 - Dynamic bias (R20): ~0.3 uA a branch asleep; ~100 uA in M1's branch from the wake event (the other channel's
-  turn-off, or AC_x above ~1.5 V) to the polarity sample: ~35-45 % duty, ~148 uA mean at tt (turnoff bench).
+  turn-off, or AC_x above ~1.5 V) to the polarity sample: ~32-36 % duty, ~128 uA mean at tt (turnoff bench).
 - Zero energy: with no bias current or en low, drv stays low.
 
 ## driver (analog/driver.spice)
