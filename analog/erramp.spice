@@ -43,8 +43,22 @@ XMEN vcl   enb   hd   gnd  sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 $ en low: vcl 
 XMB4 hd    ibias vout vout sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1 $ 1/8 -> 0.6 uA into the hold diode
 XMDH hd    hd    hs   gnd  sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 $ hold level: copy of the onlevel's linear V-I device at 0.6 uA (vcl ~1.0 V, limit ~15 mA, Vsg ~1.1 V): the switches conduct at once
 XRH  hs    gnd   gnd  sky130_fd_pr__res_high_po w=0.35 l=100  $ copy of the onlevel's 100 k
-XTGN vt    enb   vs   gnd  sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 $ en low: target = vs, so the OTA is balanced at hand-over
-XTGP vt    en    vs   vout sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 $ (pass gate: vs 0.76 V at vout 2.1 V)
+* ---- tracking divider (en low only): 11 x 10 kohm, the same 4/11 tap as vs at a tenth of its impedance, so the
+* target follows a fast rise of vout before the hand-over (Css on the 255 k of the sense divider lagged ~0.35 us)
+XRT1  vout t1  gnd sky130_fd_pr__res_high_po w=0.35 l=9.06 $ unit 1 of 7 (top), 10 k
+XRT2  t1   t2  gnd sky130_fd_pr__res_high_po w=0.35 l=9.06 $
+XRT3  t2   t3  gnd sky130_fd_pr__res_high_po w=0.35 l=9.06 $
+XRT4  t3   t4  gnd sky130_fd_pr__res_high_po w=0.35 l=9.06 $
+XRT5  t4   t5  gnd sky130_fd_pr__res_high_po w=0.35 l=9.06 $
+XRT6  t5   t6  gnd sky130_fd_pr__res_high_po w=0.35 l=9.06 $
+XRT7  t6   vst gnd sky130_fd_pr__res_high_po w=0.35 l=9.06 $ unit 7 of 7
+XRT8  vst  t8  gnd sky130_fd_pr__res_high_po w=0.35 l=9.06 $ unit 1 of 4 (bottom)
+XRT9  t8   t9  gnd sky130_fd_pr__res_high_po w=0.35 l=9.06 $
+XRT10 t9   t10 gnd sky130_fd_pr__res_high_po w=0.35 l=9.06 $
+XRT11 t10  tb  gnd sky130_fd_pr__res_high_po w=0.35 l=9.06 $ unit 4 of 4
+XMTS  tb   enb   gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 $ on only while en is low (~21 uA at 2.3 V, none in regulation); ~0.3 k: vst ~0.3 % above vs
+XTGN vt    enb   vst  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 $ en low: target = the tap, so the OTA is balanced at hand-over
+XTGP vt    en    vst  vout sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 $ (pass gate: the tap 0.76 V at vout 2.1 V)
 XRSS vref  vt    gnd  sky130_fd_pr__res_high_po w=0.35 l=5000  $ soft start: vt relaxes from vs to vref, tau = Rss*Css ~6 us (VOUT climbs ~0.15 V/us: ~2x the 10 mA load at 5.0 V); 5 M: <= 0.1 uA into the divider while en is low (vs kick < 10 mV)
 XCSS vt    gnd   sky130_fd_pr__cap_mim_m3_1 w=24 l=24         $ Css ~1.2 pF (+ ~0.1 pF of XMA's gate)
 * ---- ceiling: vcl <= v(d5) + Vsg; d5 = 6/11 vout = 1.8 V, so vcl <= ~2.8 V: past the full-drive end of the onlevel (~2.4 V) ----

@@ -114,7 +114,10 @@ Ports: w (the switch's well), vcl, vout, gnd, vgl. vcl sets a current Iref throu
 saturates at ~5000 Iref. A follower and an NMOS booster remove the gate's charge at turn-on; a reservoir capacitor
 holds vgl. With Iref = 0, vgl sits on w (the switch truly off: the stage's floor, R19). Above ~21 uA of the V-I
 current a sink pulls vgl toward 0 (full drive); a PMOS gated by vout disables it when w peaks ~1 V above vout, so at
-5.0 V the top of vcl stays a replica limit.
+5.0 V the top of vcl stays a replica limit. Start-up (after the hand-over, VOUT 2.1-2.6 V): once vcl comes within
+~0.15-0.25 V of vout (the error amplifier out of range; never at VOUT 3.3 V, where vcl stays below 2.8 V) a flag st
+shifts the V-I mirror's gate ~0.5 V below its drain (headroom for the V-I devices) and enables a second booster that
+senses the switch's Vsg through a copy of the level diode; the law at VOUT 3.3 V is unchanged.
 
 ## erramp (analog/erramp.spice)
 
@@ -122,5 +125,6 @@ Ports: vout, gnd, vref, ibias (sinks 5 uA), en (= act), vcl. A folded cascode wi
 VOUT (11 res_high_po units, 4/11) with a target vt; vcl rises when VOUT is low. Series Rz (270 kohm) and Cc on vcl
 (type II, R7). Entry into active mode (R16, R22): while en is low vcl is held at 1.00 V by a copy of the on-level's
 V-I device (the onset of conduction, no drive) and vt follows the divided VOUT through a pass gate, so the amplifier
-is balanced at the hand-over; afterwards vt relaxes to VREF through 5 Mohm and 1.2 pF (~6 us). A PMOS clamp from the
-6/11 tap sets vcl's ceiling (~2.8 V), which Cc cannot charge past.
+is balanced at the hand-over (a 10 kohm-unit copy of the divider, switched on only while en is low, feeds the pass
+gate, so vt keeps up with a fast rise of VOUT); afterwards vt relaxes to VREF through 5 Mohm and 1.2 pF (~6 us). A
+PMOS clamp from the 6/11 tap sets vcl's ceiling (~2.8 V), which Cc cannot charge past.
