@@ -1,13 +1,13 @@
 * turnoff: turn-off delay, turn-on lag, offsets and dl pulses of the comparator, driver and switch
 .param vdd=1.8 vo=3.3 vdl={vdd}
 .param vtp={vdd < 1.75 ? 1.2 : (vdd > 1.85 ? 0.85 : 1.0)}   $ |Vtp| of the switch at ss -40 C / tt 27 C / ff 105 C (the corner's logic supply tells them apart)
-.param mode=1 sr=0.1 sat=0 kt=0.42 ks=0.85 pk=0.25 ta=0.4 lc=20n
+.param mode=1 sr=0.1 sat=0 kt=0.42 ks=0.85 pk=0.25 ta=0.4 lc=20n ib=5u
 Vvo vout 0 {vo}
 Vinn inn 0 {vo}
 Vvod voutd 0 {vo}
 Vdl vddl 0 {vdl}
 Ven en 0 {vo}
-Ib ibias 0 5u
+Ib ibias 0 {ib}
 Vw1 w1 0 PWL(0.0000n -0.5 20.0000n -0.5 24.0000n {vo+0.07/kt} 34.0000n {vo+0.07/kt} 234.0000n {vo+(0.07-0.2)/kt} 238.0000n -0.5 258.0000n -0.5 262.0000n {vo+0.13/kt} 272.0000n {vo+0.13/kt} 472.0000n {vo+(0.13-0.2)/kt} 476.0000n -0.5 496.0000n -0.5 500.0000n {vo+0.19/kt} 510.0000n {vo+0.19/kt} 710.0000n {vo+(0.19-0.2)/kt} 714.0000n -0.5 734.0000n -0.5 738.0000n {vo+0.25/kt} 748.0000n {vo+0.25/kt} 948.0000n {vo+(0.25-0.2)/kt} 952.0000n -0.5 972.0000n -0.5 976.0000n {vo+0.3/kt} 986.0000n {vo+0.3/kt} 1186.0000n {vo+(0.3-0.2)/kt} 1190.0000n -0.5 1200.0000n -0.5)
 Vw2 w2 0 PWL(0n -0.5 20n -0.5 24n {vo+sat*1.7+(1-sat)*ta/kt} 37n {vo+sat*1.7+(1-sat)*ta/kt} {(37+((sat*1.8+(1-sat)*(ta+0.25))/sr))*1n} {vo+sat*1.7+(1-sat)*ta/kt-sr*((sat*1.8+(1-sat)*(ta+0.25))/sr)/(sat*ks+(1-sat)*kt)} {(42+((sat*1.8+(1-sat)*(ta+0.25))/sr))*1n} -0.5 {(60+((sat*1.8+(1-sat)*(ta+0.25))/sr))*1n} -0.5)
 Vw6 w6 0 PWL(0.0000n -0.5 10.0000n -0.5 14.0000n {vo} 14.8500n {vo+pk*0.15643} 15.7000n {vo+pk*0.30902} 16.5500n {vo+pk*0.45399} 17.4000n {vo+pk*0.58779} 18.2500n {vo+pk*0.70711} 19.1000n {vo+pk*0.80902} 19.9500n {vo+pk*0.89101} 20.8000n {vo+pk*0.95106} 21.6500n {vo+pk*0.98769} 22.5000n {vo+pk*1.00000} 23.3500n {vo+pk*0.98769} 24.2000n {vo+pk*0.95106} 25.0500n {vo+pk*0.89101} 25.9000n {vo+pk*0.80902} 26.7500n {vo+pk*0.70711} 27.6000n {vo+pk*0.58779} 28.4500n {vo+pk*0.45399} 29.3000n {vo+pk*0.30902} 30.1500n {vo+pk*0.15643} 31.0000n {vo+pk*0.00000} 31.8500n {vo+pk*-0.15643} 32.7000n {vo+pk*-0.30902} 33.5500n {vo+pk*-0.45399} 34.4000n {vo+pk*-0.58779} 38.4000n -0.5 81.4286n -0.5 85.4286n {vo} 86.2786n {vo+pk*0.15643} 87.1286n {vo+pk*0.30902} 87.9786n {vo+pk*0.45399} 88.8286n {vo+pk*0.58779} 89.6786n {vo+pk*0.70711} 90.5286n {vo+pk*0.80902} 91.3786n {vo+pk*0.89101} 92.2286n {vo+pk*0.95106} 93.0786n {vo+pk*0.98769} 93.9286n {vo+pk*1.00000} 94.7786n {vo+pk*0.98769} 95.6286n {vo+pk*0.95106} 96.4786n {vo+pk*0.89101} 97.3286n {vo+pk*0.80902} 98.1786n {vo+pk*0.70711} 99.0286n {vo+pk*0.58779} 99.8786n {vo+pk*0.45399} 100.7286n {vo+pk*0.30902} 101.5786n {vo+pk*0.15643} 102.4286n {vo+pk*0.00000} 103.2786n {vo+pk*-0.15643} 104.1286n {vo+pk*-0.30902} 104.9786n {vo+pk*-0.45399} 105.8286n {vo+pk*-0.58779} 109.8286n -0.5 152.8571n -0.5 156.8571n {vo} 157.7071n {vo+pk*0.15643} 158.5571n {vo+pk*0.30902} 159.4071n {vo+pk*0.45399} 160.2571n {vo+pk*0.58779} 161.1071n {vo+pk*0.70711} 161.9571n {vo+pk*0.80902} 162.8071n {vo+pk*0.89101} 163.6571n {vo+pk*0.95106} 164.5071n {vo+pk*0.98769} 165.3571n {vo+pk*1.00000} 166.2071n {vo+pk*0.98769} 167.0571n {vo+pk*0.95106} 167.9071n {vo+pk*0.89101} 168.7571n {vo+pk*0.80902} 169.6071n {vo+pk*0.70711} 170.4571n {vo+pk*0.58779} 171.3071n {vo+pk*0.45399} 172.1571n {vo+pk*0.30902} 173.0071n {vo+pk*0.15643} 173.8571n {vo+pk*0.00000} 174.7071n {vo+pk*-0.15643} 175.5571n {vo+pk*-0.30902} 176.4071n {vo+pk*-0.45399} 177.2571n {vo+pk*-0.58779} 181.2571n -0.5 224.2857n -0.5 228.2857n {vo} 229.1357n {vo+pk*0.15643} 229.9857n {vo+pk*0.30902} 230.8357n {vo+pk*0.45399} 231.6857n {vo+pk*0.58779} 232.5357n {vo+pk*0.70711} 233.3857n {vo+pk*0.80902} 234.2357n {vo+pk*0.89101} 235.0857n {vo+pk*0.95106} 235.9357n {vo+pk*0.98769} 236.7857n {vo+pk*1.00000} 237.6357n {vo+pk*0.98769} 238.4857n {vo+pk*0.95106} 239.3357n {vo+pk*0.89101} 240.1857n {vo+pk*0.80902} 241.0357n {vo+pk*0.70711} 241.8857n {vo+pk*0.58779} 242.7357n {vo+pk*0.45399} 243.5857n {vo+pk*0.30902} 244.4357n {vo+pk*0.15643} 245.2857n {vo+pk*0.00000} 246.1357n {vo+pk*-0.15643} 246.9857n {vo+pk*-0.30902} 247.8357n {vo+pk*-0.45399} 248.6857n {vo+pk*-0.58779} 252.6857n -0.5 295.7143n -0.5 299.7143n {vo} 300.5643n {vo+pk*0.15643} 301.4143n {vo+pk*0.30902} 302.2643n {vo+pk*0.45399} 303.1143n {vo+pk*0.58779} 303.9643n {vo+pk*0.70711} 304.8143n {vo+pk*0.80902} 305.6643n {vo+pk*0.89101} 306.5143n {vo+pk*0.95106} 307.3643n {vo+pk*0.98769} 308.2143n {vo+pk*1.00000} 309.0643n {vo+pk*0.98769} 309.9143n {vo+pk*0.95106} 310.7643n {vo+pk*0.89101} 311.6143n {vo+pk*0.80902} 312.4643n {vo+pk*0.70711} 313.3143n {vo+pk*0.58779} 314.1643n {vo+pk*0.45399} 315.0143n {vo+pk*0.30902} 315.8643n {vo+pk*0.15643} 316.7143n {vo+pk*0.00000} 317.5643n {vo+pk*-0.15643} 318.4143n {vo+pk*-0.30902} 319.2643n {vo+pk*-0.45399} 320.1143n {vo+pk*-0.58779} 324.1143n -0.5 367.1429n -0.5 371.1429n {vo} 371.9929n {vo+pk*0.15643} 372.8429n {vo+pk*0.30902} 373.6929n {vo+pk*0.45399} 374.5429n {vo+pk*0.58779} 375.3929n {vo+pk*0.70711} 376.2429n {vo+pk*0.80902} 377.0929n {vo+pk*0.89101} 377.9429n {vo+pk*0.95106} 378.7929n {vo+pk*0.98769} 379.6429n {vo+pk*1.00000} 380.4929n {vo+pk*0.98769} 381.3429n {vo+pk*0.95106} 382.1929n {vo+pk*0.89101} 383.0429n {vo+pk*0.80902} 383.8929n {vo+pk*0.70711} 384.7429n {vo+pk*0.58779} 385.5929n {vo+pk*0.45399} 386.4429n {vo+pk*0.30902} 387.2929n {vo+pk*0.15643} 388.1429n {vo+pk*0.00000} 388.9929n {vo+pk*-0.15643} 389.8429n {vo+pk*-0.30902} 390.6929n {vo+pk*-0.45399} 391.5429n {vo+pk*-0.58779} 395.5429n -0.5 438.5714n -0.5)
@@ -341,6 +341,18 @@ if $i50s gt icmp
   let icmp = $i50s
 end
 echo "icmp_ua = $&icmp"
+* ---- bias input open (no current into ibias), a 100 mV/ns triode ramp: the switch must stay off ----
+alterparam mode=2
+alterparam sr=0.1
+alterparam sat=0
+alterparam ta=0.4
+alterparam ib=0
+reset
+tran 0.02n 66.5n
+let simt = simt + 66.5
+let vsgo = v(w) - v(g)
+meas tran vsgob max vsgo from=5n
+echo "open_bias_vsg_v = $&vsgob"
 let sim_us = simt/1000
 print sim_us
 shell $ROOT/tools/cpu_seconds.sh

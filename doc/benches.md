@@ -96,3 +96,9 @@ slew of vcl for a +-100 mV step of vout; vcl at vout = 2.1 V (en high) and with 
 Corner: edit the .lib section and .temp (tt 27, ss -40, ff 105).
 
 The first cut's comparator and bridge-driver decks were removed with the first-cut comparator and driver; the turn-off path is characterised by benches/turnoff.sp, a sign-off bench.
+Its segments, in order: thresholds at codes 4, 0, 8, 12 and 15 on 1 mV/ns ramps (advance and LSB); turn-off delay
+from the code-8 threshold to the gate at w - |Vtp| on 100 and 20 mV/ns ramps through a 2 ohm source, with the gate
+on its triode (3.8 V) and saturated (5.0 V) on-level, and the turn-on lag on the first of them; a 14 MHz segment in
+which a 20 nH coil carries the current on after turn-off (dl pulses per cycle, pol against the coil current's sign,
+the comparator's current) at 3.8 V triode and 5.0 V saturated; and the 100 mV/ns triode ramp once more with the
+comparator's bias input open, where the gate must stay at its well (open_bias_off: the largest w - g).
