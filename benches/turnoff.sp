@@ -341,7 +341,7 @@ if $i50s gt icmp
   let icmp = $i50s
 end
 echo "icmp_ua = $&icmp"
-* ---- bias input open (no current into ibias), a 100 mV/ns triode ramp: the switch must stay off ----
+* ---- bias input open (no current into ibias), the 100 mV/ns triode and 20 mV/ns saturated ramps: the switch must stay off ----
 alterparam mode=2
 alterparam sr=0.1
 alterparam sat=0
@@ -351,7 +351,21 @@ reset
 tran 0.02n 66.5n
 let simt = simt + 66.5
 let vsgo = v(w) - v(g)
-meas tran vsgob max vsgo from=5n
+meas tran vsgo1 max vsgo from=5n
+set vsgo1s = "$&vsgo1"
+* and the 20 mV/ns ramp on the saturated on-level
+alterparam sr=0.02
+alterparam sat=1
+alterparam ta=0.2
+reset
+tran 0.02n 150.0n
+let simt = simt + 150.0
+let vsgo = v(w) - v(g)
+meas tran vsgo2 max vsgo from=5n
+let vsgob = $vsgo1s
+if vsgo2 gt vsgob
+  let vsgob = vsgo2
+end
 echo "open_bias_vsg_v = $&vsgob"
 let sim_us = simt/1000
 print sim_us

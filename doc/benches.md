@@ -100,5 +100,5 @@ Its segments, in order: thresholds at codes 4, 0, 8, 12 and 15 on 1 mV/ns ramps 
 from the code-8 threshold to the gate at w - |Vtp| on 100 and 20 mV/ns ramps through a 2 ohm source, with the gate
 on its triode (3.8 V) and saturated (5.0 V) on-level, and the turn-on lag on the first of them; a 14 MHz segment in
 which a 20 nH coil carries the current on after turn-off (dl pulses per cycle, pol against the coil current's sign,
-the comparator's current) at 3.8 V triode and 5.0 V saturated; and the 100 mV/ns triode ramp once more with the
+the comparator's current) at 3.8 V triode and 5.0 V saturated; and the 100 mV/ns triode and 20 mV/ns saturated ramps once more with the
 comparator's bias input open, where the gate must stay at its well (open_bias_off: the largest w - g).

@@ -87,7 +87,7 @@ the input pair), wk (the other channel's drv: the wake event).
   junction of the path sees AC_x, R11) and a PMOS source follower from its output n1 sinks M1's excess back from d1,
   so while on d1 stays near XT's trip and the sign of M1's current minus its sink and the DAC decides n1; a NOR with
   the lock gives drv: XT, NOR and the driver's two stages are the four inverting stages of the architecture's
-  turn-off path. While off d1 falls to ~0 V; with no bias current n1 stays high and drv low. XT's footer is on while
+  turn-off path. While off d1 falls to ~0 V, so with no bias current n1 stays high and drv low (but see zero energy below). XT's footer is on while
   AC_x is above ~1.5 V (plus a ~20 uA footer from the bias for VOUT 2.1 V). In the saturated 5.0 V case an NMOS
   gated by AC_x returns R1's current to VOUT and the follower is limited to ~80 uA.
 - Offsets: while armed a lead current on R2's side (~70 mV, turn-on before AC_x crosses VOUT); while on, after the
@@ -99,7 +99,10 @@ the input pair), wk (the other channel's drv: the wake event).
   ~10 uA sink from d1 in that window keeps the switch's own turn-off kick from reading as "early".
 - Dynamic bias (R20): ~0.3 uA a branch asleep; ~100 uA in M1's branch from the wake event (the other channel's
   turn-off, or AC_x above ~1.5 V) to the polarity sample: ~32-36 % duty, ~128 uA mean at tt (turnoff bench).
-- Zero energy: with no bias current or en low, drv stays low.
+- Zero energy: with en low, drv stays low. With the bias input open the switch stays off at tt and ff on the turnoff
+  bench; at ss -40 C it still turns on in the 1 mV/ns threshold ramps and the 20 mV/ns saturated ramp (open: the
+  mirrors pass a little current when the wake's step couples into ibias; row open_bias_off, note "Turn-on lag:
+  attempts", pass 8).
 
 ## driver (analog/driver.spice)
 
