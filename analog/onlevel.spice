@@ -12,8 +12,8 @@ XRV2 v1  gnd  gnd  sky130_fd_pr__res_high_po w=0.35 l=300        $ 1 M in all: 3
 XMI2 d1  vcl  m2   gnd  sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1    $ V-I device of the steep segment
 XMO2 m2  m2   s2   gnd  sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1    $ diode: onset one Vgs higher, vcl ~1.6 V (limit ~75 mA)
 XRS2 s2  gnd  gnd  sky130_fd_pr__res_high_po w=0.35 l=10         $ 11 k: ~90 uA/V -> ~0.9 A/V of limit, where the 3.8 V, 20 mA points sit in triode
-XMP1 d1  g1   vout vout sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2     $ mirror input of the sum Iv of the three segments (up to ~35 uA); a diode (g1 = d1) except in start-up
-XMP2 d2  g1   vout vout sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2     $ 1:1 copy into the NMOS side
+XMP1 d1  d1   vout vout sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2     $ mirror diode of the sum Iv of the three segments (up to ~35 uA)
+XMP2 d2  d1   vout vout sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2     $ 1:1 copy into the NMOS side
 XMN1 d2  d2   gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2     $ NMOS diode; wide: Vdsat ~0.15 V at 30 uA for the sinks below
 XMN2 r2  d2   gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2     $ Iref into the booster's reference chain; r2 works down to ~0.15 V
 XMN4 vgl d2   gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2   $ 2 Iref out of the level diode; compliance ~0.15 V: Vsg up to w - 0.15
@@ -27,7 +27,7 @@ XCR2 r2  w    sky130_fd_pr__cap_mim_m3_1 w=23 l=23              $ ~1 pF: r2 foll
 XMF  x   r2   vgl  vgl  sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 ad=29 as=29 pd=201 ps=201 $ sense: conducts once the gate's charge lifts vgl above r1 (x16 per 0.1 V in weak inversion); own well on vgl as XMR2's on r1
 XRX  x   gnd  gnd  sky130_fd_pr__res_high_po w=0.35 l=20         $ 20 k: x below Vtn at rest (Iref <= 27 uA), booster on from ~60 uA in MF; ~5 ns to release XMB
 XMB  vgl x    gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 ad=29 as=29 pd=201 ps=201 $ booster: sinks the gate's charge at turn-on (mA), off at rest
-XMP3 d3  g1   vout vout sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2     $ copy of Iv into the full-drive threshold
+XMP3 d3  d1   vout vout sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2     $ copy of Iv into the full-drive threshold
 XRTH d3  gnd  gnd  sky130_fd_pr__res_high_po w=0.35 l=34         $ 35 k: takes the first ~21 uA (limit ~210 mA, vcl ~2.25 V) below XMN3's Vgs
 XMN3 d3  d3   gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1     $ diode: carries Iv beyond the threshold
 XMG  vgl d3   gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=300 l=1 nf=3 ad=87 as=87 pd=602 ps=602 $ x300: I_G ~4 mA at the ceiling: clears the gate's ~0.5 V dump into vgl within a few ns (full drive while on); static draw bounded by the level diode (~0.13 mA)
@@ -35,26 +35,4 @@ XMFB fb  vout w    w    sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2     $ amplitude sen
 XCFB fb  gnd  sky130_fd_pr__cap_mim_m3_1 w=22 l=22              $ ~1 pF: fb holds the peak over the cycle, charged within ~5 cycles
 XRFB fb  gnd  gnd  sky130_fd_pr__res_high_po w=0.35 l=2000       $ ~2 M: fb decays in ~2 us once the amplitude is low
 XMFS d3  fb   gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1     $ takes the full-drive sink's input at high amplitude: at 5.0 V the top stays the level diode's limit, full drive only where the switch works in triode
-* ---- start-up (st): vcl within ~0.15-0.25 V of vout means that the error amplifier has run out of range at low vout (after the
-* hand-over, vout 2.1-2.6 V); only then the mirror's gate is shifted below d1 (headroom for the V-I devices, starved
-* by XMP1's Vsg at low vout) and a second booster takes the gate's charge. Off at vout 3.3 V: the law there is unchanged
-XRSD vout vdg  gnd  sky130_fd_pr__res_high_po w=0.35 l=150        $ 150 k at ~1-2 uA: moves the trip to ~0.15-0.25 V below vout (the amplifier reaches ~vout - 0.1 V)
-XSD  vdg  vdg  vd   gnd  sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4     $ vd = vout - I*R - Vgs
-XSDK vd   nb   gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4     $ copy of the bias diode, ~1-2 uA
-XST  stn  vcl  vd   gnd  sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4    $ against XSD (same source, same body, Vt cancels): conducts once vcl is within ~0.15-0.25 V of vout (never at vout 3.3 V: vcl <= 2.8 V)
-XRST vout stn  gnd  sky130_fd_pr__res_high_po w=0.35 l=2000       $ ~2 M pull-up: stn = vout (normal) below the trip
-XSIP st   stn  vout vout sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5   $ st = !stn, a vout-level flag; supplies the second booster's driver
-XSIN st   stn  gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
-XBPN d1   stn  g1   gnd  sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5   $ normal: pass gate shorts XRSH, XMP1 is the plain diode (law unchanged)
-XBPP d1   st   g1   vout sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5
-XRSH d1   g1   gnd  sky130_fd_pr__res_high_po w=0.35 l=1200       $ 1.2 M: in start-up g1 = d1 - ~0.4-0.6 V (less than |Vtp|: XMP1 stays in saturation), d1 ~0.5 V higher for the V-I devices
-XMSK g1   nb   sk   gnd  sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4     $ ~0.3-0.5 uA (half the bias diode) through XRSH; XMP1 carries it too, so the copies get ~4 mA of limit more in start-up only
-XMSE sk   st   gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5   $ enable: no current outside start-up
-XMQS xq   vgl  w    w    sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5   $ second booster's sense: 2x the level diode at the switch's Vsg (w - vgl), 4 Iref at rest; no stack under it (the first booster's r1-r2 chain needs w >= Vsg + ~1.1 V)
-XMQN xq   d2   qe   gnd  sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2     $ Iref against it: xq falls once the gate's charge cuts the copy to a quarter (~0.5 V/ns at Iref 10 uA); static draw Iref
-XQE  qe   st   gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5   $ enable: no draw outside start-up
-XRQ  w    xq   gnd  sky130_fd_pr__res_high_po w=0.35 l=2000       $ ~2 M: xq = w when idle
-XQIP xqb  xq   st   st   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5   $ inverter supplied from st: off outside start-up
-XQIN xqb  xq   gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
-XMB2 vgl  xqb  gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 ad=29 as=29 pd=201 ps=201 $ second booster, as XMB: sinks the gate's charge (mA) where the first one stops at w - r1 ~1.2 V (vout ~2.3 V)
 .ends onlevel

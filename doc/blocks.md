@@ -121,10 +121,9 @@ Ports: w (the switch's well), vcl, vout, gnd, vgl. vcl sets a current Iref throu
 saturates at ~5000 Iref. A follower and an NMOS booster remove the gate's charge at turn-on; a reservoir capacitor
 holds vgl. With Iref = 0, vgl sits on w (the switch truly off: the stage's floor, R19). Above ~21 uA of the V-I
 current a sink pulls vgl toward 0 (full drive); a PMOS gated by vout disables it when w peaks ~1 V above vout, so at
-5.0 V the top of vcl stays a replica limit. Start-up (after the hand-over, VOUT 2.1-2.6 V): once vcl comes within
-~0.15-0.25 V of vout (the error amplifier out of range; never at VOUT 3.3 V, where vcl stays below 2.8 V) a flag st
-shifts the V-I mirror's gate ~0.5 V below its drain (headroom for the V-I devices) and enables a second booster that
-senses the switch's Vsg through a copy of the level diode; the law at VOUT 3.3 V is unchanged.
+5.0 V the top of vcl stays a replica limit. Open (R9): at VOUT 2.1-2.5 V, after the hand-over, the V-I mirror's
+diode on VOUT leaves the V-I devices little headroom and the booster's reference chain holds the switch's Vsg at
+~1.2-1.5 V (notes "Start-up: after the hand-over at ~2.3 V ..." and "On-level and error amplifier at VOUT 2.1-2.5 V").
 
 ## erramp (analog/erramp.spice)
 

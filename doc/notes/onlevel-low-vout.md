@@ -58,3 +58,12 @@ Still open:
 - vac_max grows with the drive (tt 14 MHz 5.2 V, ss 5.8 V); ff 3.8 V was 6.6 V before and 7.2-7.75 V after the error
   amplifier's change (R11).
 - CPU of the startup run at tt 14 MHz: 198 -> 354 s; ff 14 MHz 292 -> 399 s.
+
+Outcome, with the current-mode comparator merged (7d450d7): the start-up mode of the on-level made the startup run at
+ss -40 C lose its operating point (note "Startup bench at ss -40 C: no transient solution"); with a .nodeset on its
+flag the run completed, but beside the error amplifier's change alone it gave nothing
+(`signoff sim signoff/maprex.toml startup --corner C --at amp=A --at fc=14e6`, working trees of 7d450d7 with the
+.nodeset, and of 7d450d7 with the on-level of 4954524): ss 3.8 V handover 0.19 us and 2 mode changes in both;
+tt 3.8 V 0.73 us, no chatter, VLOAD at the end 2.373 V with it and 2.394 V without; tt 5.0 V 0.90 / 0.97 us, 2 mode
+changes in both; CPU 238 / 217, 309 / 260 and 360 / 310 s. Kept: the error amplifier's tracking divider. Not kept:
+the on-level's start-up mode (the on-level is that of 4954524 again); its R9 item stays open.
