@@ -73,3 +73,13 @@ takes 1.99 ns: d1 must still fall below MR's trip at the slow ramp's growing cur
 saturated cases at every corner, 100 mV/ns saturated at tt and ff, turn-on at tt (ff 2.01 against 2.0). Next: a decision stage that
 needs no overdrive of d1 (a regenerative latch armed at blanking's end), and a driver turn-on path without the
 deliberate MDN delay.
+
+## Topology changed (after the eight passes above)
+
+Two decision stages were tried side by side on the same input pair, DAC and lead: a regenerative pair armed at
+blanking's end (note "Turn-off path: a regenerative decision stage armed at the end of blanking") and a current-mode
+stage after Traff (note "Turn-off comparator, current-mode decision stage: attempts"). The current-mode stage met
+every turn-off row at tt, ss and ff within the comparators' current share (turnoff bench on 00cdf1a: 0.86 / 1.00 /
+0.46 / 1.35 ns at tt, 128 uA) and was kept; the regenerative one was slower at 100 mV/ns, over the current share and
+off code 0 at ss and ff. The turn-on lag (1.50 ns at tt) stays open; its attempts are in the note "Turn-on lag:
+attempts".
