@@ -43,8 +43,8 @@ README's results section, unless a block deck is named; "open" items are on sign
      - Fixed turn-on lead while off (~70 mV, on s2 while armed); trim offset only while on; input stage at high bias
        from a wake event.
      - turnoff.ton_ns (project rows turnon_lag, turnon_lag_corners); eff prints turnon_lag_ns
-     - open: turn-on lag 1.72 ns tt, 1.34 ns ss, 2.13 ns ff on the turnoff bench against 1 / 2 ns (signoff/pending:
-       turnon_lag, turnon_lag_corners)
+     - open: turn-on lag 1.50 ns tt, 1.23 ns ss, 1.78 ns ff on the turnoff bench against 1 / 2 ns (turnon_lag_corners
+       met, turnon_lag open in signoff/pending; attempts: doc/notes/turnon-lag-attempts.md)
    * - R4
      - A level-crossing trip cannot advance the turn-off by more than the current's fall unless trip-to-off is short:
        5 % reverse charge is 1.2 ns late per channel.
@@ -52,9 +52,10 @@ README's results section, unless a block deck is named; "open" items are on sign
      - Turn-off path of its own (architecture, turn-off path): common-gate pair with a lead capacitor, at most four
        inverting stages, capacitive level shift into the well domain.
      - turnoff.toff_ns_* (project rows turnoff_delay*); reverse_charge, trim_range at both amplitudes (locked)
-     - partly met: turn-off 1.40 ns tt, 0.97 ns ss, 1.94 ns ff at 100 mV/ns on the triode on-level (met); 20 mV/ns
-       and the saturated on-level miss (2.0-3.4 ns); reverse charge 2.6 % at tt 3.8 V (met), open at 5.0 V; code 15
-       still late, so trim_range is open (signoff/pending)
+     - partly met: current-mode decision stage (two topologies tried side by side): every turn-off row met at tt, ss and
+       ff on the turnoff bench (0.86 / 1.00 / 0.46 / 1.35 ns at tt); reverse charge 2.2-3.4 % at 3.8 V over the corners
+       (met), 66 % at tt 5.0 V (open, doc/notes/current-mode-5v-whole-circuit.md); trim_range met at tt and ff 3.8 V,
+       open at ss and 5.0 V
    * - R5
      - code_a stepped on A's own turn-on: the DAC switched as the comparator decided.
      - major
@@ -75,40 +76,41 @@ README's results section, unless a block deck is named; "open" items are on sign
      - critical
      - Type-II network on vcl (Rz in series with Cc); the .ac keeps the on-levels' load on vcl.
      - phase_margin at its 8 conditions (locked row), loop bench
-     - partly met: phase margin 54-119 deg at 23 of 24 points over the corners (loop bench, vcl held at the regulation
-       presets); ff 5.0 V, 14 MHz, 20 mA prints none, its averaged stage transconductance being negative
-       (signoff/pending: phase_margin)
+     - partly met: phase margin 58-108 deg at 23 of 24 points over the corners (loop bench, vcl held at the regulation
+       presets); ff 5.0 V, 14 MHz, 20 mA finds no crossing (signoff/pending: phase_margin)
    * - R8
      - The stage transconductance spreads ~6x over 0.5-20 mA: one crossover fails either phase margin or droop.
      - major
      - The stage is a current limit set by vcl through a replica; the loop bench prints the crossover at each
        condition.
      - loop.fc_loop_hz printed at the 8 conditions; load_step rows
-     - open: crossovers 53-809 kHz over the 23 points, the stage's gain 6.4-65 mA/V at the presets; load_step met at 5.0
-       V (35-66 mV), open at 3.8 V (103-184 mV, recovery 2.5 us at tt and ss) after three attempts (doc/notes/load-step-
-       droop-attempts.md)
+     - open: crossovers 82-619 kHz over the 23 points; load step open at 10 of 12 conditions (98-229 mV; at 5.0 V
+       104-176 mV since the comparator change) after three attempts on the 3.8 V droop (doc/notes/load-step-droop-
+       attempts.md)
    * - R9
      - Passive output at ss -40 C is ~2.50 V; blocks must act from 2.1 V.
      - major
      - Detector thresholds 2.30 / 2.10 V as ratios of VREF; every block acting at hand-over works from VOUT = 2.1 V
        at ss -40 C.
      - threshold_margin at every corner; the comparator's block deck at VOUT 2.1 V, ss -40 C
-     - partly met: detector, bias and erramp from 2.1 V at ss -40 C (block decks); the comparator switches at VOUT
-       2.1 V, ss -40 C (turnoff deck at 2.1 V: turn-off 2.5 ns, turn-on 2.7 ns); handover rows open at ff and ss
-       (signoff/pending)
+     - partly met: detector, bias and erramp from 2.1 V at ss -40 C (block decks); the comparator decides once a cycle
+       at VOUT 2.1 V, ss -40 C (turnoff bench at vo=2.1: turn-off 2.8 ns, turn-on 3.7 ns, code 0 at +31 mV);
+       handover_time met at every corner (0.19-1.44 us); the on-level stays starved at VOUT ~2.3 V and ss has two mode
+       changes (signoff/pending: handover_chatter)
    * - R10
      - CI: ~118 whole-circuit transients of 3-7 us, 26-43 min on 8 cores before faults and layout.
      - major
      - Preset starts, simulated time per bench at the definitions' floors, CPU measured per run.
      - doc/runs.md from the sign-off run; CI wall time in the closing note
-     - open: see R17 and R23 (doc/runs.md: 207.8 CPU-minutes, wall time 1758 s on 8 cores)
+     - open: see R17 and R23 (doc/runs.md: 231.6 CPU-minutes, wall time 1915 s on 8 cores)
    * - R11
      - On mode and well changes AC can pass 5.5 V, the gate rating of the opposite low-side NMOS.
      - major
      - No g5v0d10v5 device above abs(Vgs) 5.5 V; every whole-circuit bench prints vac_max.
      - vac_max in every whole-circuit bench
-     - open: vac_max 6.8-7.7 V in the 5.0 V, 20 mA runs and 10.5-10.9 V at the top of vcl at 5.0 V (stage bench); the
-       driver's pull-up and keeper see abs(Vgs) up to the well (signoff/pending: r11_well_domain)
+     - open: AC reaches up to 9.5 V in the 5.0 V whole-circuit runs and 10.35 V in the ss 5.0 V, 14 MHz load step with
+       the current-mode comparator; the driver's pull-up and keeper see abs(Vgs) up to the well (signoff/pending:
+       r11_well_domain)
    * - R12
      - Bias start-up was timed from a 2.5 V rail while the detector acts from 2.1 V.
      - minor
@@ -120,17 +122,18 @@ README's results section, unless a block deck is named; "open" items are on sign
      - minor
      - Shares moved (gate drive 6 mW, conduction 11 mW); 5 mm switches (8.3 pF).
      - efficiency; eff prints pgate_mw
-     - met at 3.8 V: efficiency 83.4-86.1 % at 3.8 V, 14 MHz, 20 mA over the corners, gate drive 2.6-4.3 mW (eff bench);
-       at 5.0 V 58-63 % with the late turn-off (R4)
+     - met at 3.8 V: efficiency 83.7-87.6 % at 3.8 V, 14 MHz, 20 mA over the corners, gate drive 2.3-3.9 mW (eff bench);
+       at 5.0 V 64.5 % at tt (R4)
    * - R14
      - The first cut's turn-off chain took 4.6-5 ns from threshold to switch off; turn-offs came at the current peak
        or several ns late (+329 mA reverse).
      - critical
-     - Turn-off path of its own, two topologies tried side by side; the lean one kept (doc/notes/comparator-turnoff-
-       attempts.md).
+     - Turn-off path of its own, two topologies tried side by side (the lean one kept); after its eight passes two
+       decision stages side by side, the current-mode one kept (doc/notes/comparator-turnoff-attempts.md).
      - turnoff bench (project rows at every corner); eff, reverse_charge, trim rows
-     - partly met: turn-off path rebuilt (two topologies side by side, the lean one kept, second pass): 1.40 ns tt at
-       100 mV/ns; the 20 mV/ns and saturated budgets open (signoff/pending, doc/notes/comparator-turnoff-attempts.md)
+     - partly met: turn-off path rebuilt; after eight passes on the lean stage the topology changed (regenerative and
+       current-mode stages side by side, the current-mode one kept): every turn-off row met at every corner; turn-on lag
+       and the 5.0 V whole-circuit behaviour open (signoff/pending, doc/notes/comparator-turnoff-attempts.md)
    * - R15
      - A fixed +145 mV under every code exceeded the peak switch voltage: every A turn-off came at the end of
        blanking, the codes railed at 0.
@@ -138,24 +141,25 @@ README's results section, unless a block deck is named; "open" items are on sign
      - Code 0 at no advance; DAC of four binary-weighted fingers on the input device's source while on; LSB <= 15 mV;
        range >= 150 mV.
      - turnoff.adv0_mv, adv15_mv, lsb_mv_max (project rows); trim_range, trim_settle, code_margin
-     - met on the turnoff bench: code 0 at -1.3 to +1.1 mV, code 15 at 173-191 mV, LSB at most 13.4 mV over the
-       corners; the codes still rail at 15 in the whole circuit (trim_range open)
+     - met on the turnoff bench: code 0 at +0.9 to +3.2 mV, code 15 at 164-184 mV, LSB at most 12.8 mV over the corners;
+       in the whole circuit the codes settle inside their range at tt and ff 3.8 V (9 / 9, 6 / 6), at 15 at ss and at
+       5.0 V (trim_range open)
    * - R16
      - Entry into active mode at full drive: at 5.0 V the first pulse reached 446 mA and the run stopped at 35 ns.
      - critical
      - en low holds vcl at the bottom of its range (zero drive); the loop raises it.
      - startup at 5.0 V (project rows handover_peak_5v, handover_overshoot_5v)
-     - partly met: the hand-over starts from vcl's hold with no full-drive pulse and every startup run completes; after
-       it the on-level is starved at VOUT ~2.3 V and the output ends the run at 2.16-2.81 V, so the climb rows are not
-       measured (signoff/pending: handover_peak_5v; doc/notes/startup-climb-low-vout.md)
+     - partly met: the hand-over starts from vcl's hold with no full-drive pulse and every startup run completes
+       (handover_time met); after it the output ends the run at 2.17-2.79 V, so the climb rows are not measured
+       (signoff/pending: handover_peak_5v; doc/notes/startup-climb-low-vout.md, doc/notes/onlevel-low-vout.md)
    * - R17
      - Complete whole-circuit runs took 500-830 CPU-s; ~90 needed, past CI's limit.
      - major
      - Lean comparator (62 transistors against 125), preset starts, windows no longer than defined, a CPU figure
        printed by every deck, doc/runs.md generated from the sign-off run.
      - doc/runs.md; the closing note's CPU total
-     - open: 207.8 CPU-minutes of ngspice for make test against 200 (doc/runs.md), ~40 CPU-s per simulated us in active
-       operation (target ~45), wall time 1758 s on 8 cores (signoff/pending: ci_budget)
+     - open: 231.6 CPU-minutes of ngspice for make test against 200 (doc/runs.md), ~45 CPU-s per simulated us in active
+       operation (target ~45), wall time 1915 s on 8 cores (signoff/pending: ci_budget)
    * - R18
      - The operating point at ss failed and every ss run began with VOUT at 0.41 V.
      - critical
@@ -172,15 +176,15 @@ README's results section, unless a block deck is named; "open" items are on sign
      - The on-level block puts vgl on w when vcl is at its bottom (switch truly off); the stage's floor is a project
        row.
      - stage.stage_min_ma (project row), regulation at 0.5 mA
-     - met on the stage bench at tt: -0.61 to -0.31 mA at the bottom of vcl, 27.8-47.1 mA at the top; regulation at 0.5
-       mA met at both amplitudes, both carriers and every corner (3.299-3.303 V)
+     - met on the stage bench at tt: -0.55 to -0.19 mA at the bottom of vcl, 30.0-48.4 mA at the top; regulation at 0.5
+       mA met at both amplitudes, both carriers and every corner (3.298-3.301 V)
    * - R20
      - Dynamic bias from arming is high ~95 % of the period: control current ~470 uA.
      - major
      - High bias from a wake event (AC_x above ~1.5 V) until the polarity sample: ~35 % duty.
      - turnoff.icmp_ua (project row comparator_current); control_current
-     - met: comparator 138.7-149.0 uA mean at 14 MHz with a 35-58 % high-bias duty (turnoff bench); control_current
-       358-415 uA at tt
+     - met: comparator 120-128 uA mean at 14 MHz (turnoff bench, current-mode stage, bias awake 32-36 % of the cycle);
+       control_current 295-367 uA at tt
    * - R21
      - A turn-off pull-up referenced to VOUT clamps the gate near VOUT at 5.0 V in current limit.
      - critical
@@ -195,17 +199,17 @@ README's results section, unless a block deck is named; "open" items are on sign
      - Target follows the divided VOUT while en is low, then relaxes to VREF; vcl ceiling clamp; Cc held with vcl
        while en is low.
      - project rows handover_peak_5v, handover_overshoot_5v (startup at 5.0 V, 6 and 14 MHz)
-     - open: target follows the divided VOUT while en is low and relaxes to VREF (~6 us), ceiling clamp on vcl; the
-       climb after the hand-over ends below the regulation window at every corner (see R16), so the 5.0 V hand-over rows
-       are not measured
+     - open: target follows the divided VOUT through a switched low-impedance divider while en is low and relaxes to
+       VREF (~6 us), ceiling clamp on vcl; the climb after the hand-over ends below the regulation window at every
+       corner (see R16), so the 5.0 V hand-over rows are not measured
    * - R23
      - The CPU figure per run had no basis: ~270 simulated us need ~45 CPU-s per us.
      - major
      - Rate measured on the revised circuit; each bench at its floor (regulation 3.2 us, eff 3.0 us, load_step 2.9
        us, startup 6 us).
      - doc/runs.md
-     - open: rate measured, ~40 CPU-s per simulated us in active operation (doc/runs.md); each bench at its definition's
-       floor (regulation 4.0 us only at 5.0 V, 14 MHz, 20 mA; startup 5.3 us after the release); total 207.8 CPU-minutes
+     - open: rate measured, ~45 CPU-s per simulated us in active operation (doc/runs.md); each bench at its definition's
+       floor (regulation 4.0 us only at 5.0 V, 14 MHz, 20 mA; startup 5.3 us after the release); total 231.6 CPU-minutes
        (see R17)
    * - R24
      - A checked start alone turns the ss failure into an error; uic leaves latches at 0 V.
@@ -233,10 +237,10 @@ README's results section, unless a block deck is named; "open" items are on sign
      - Selector gated a threshold below VOUT; source tie while on; 4 pF well decap; the turn-off charge from w is
        small against the decap.
      - stage.stage_min_ma; regulation at 0.5 mA, 5.0 V
-     - met: stage floor (stage bench) and regulation at 0.5 mA, 5.0 V at every corner (3.299-3.303 V)
+     - met: stage floor (stage bench) and regulation at 0.5 mA, 5.0 V at every corner (3.298-3.301 V)
    * - case 4
      - The control-current probe misses current entering the comparators through inp, inn and VDDL.
      - minor
      - 0 V probes on both comparators' inp and inn and on the VDDL feed; measure.py sums them into iq_ua.
      - regulation.iq_ua (control_current)
-     - met: the probes are summed into iq_ua (control_current 358-415 uA at tt)
+     - met: the probes are summed into iq_ua (control_current 295-367 uA at tt)
