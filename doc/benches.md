@@ -45,7 +45,8 @@ operating value; 1000 if it is not there at the end.
 - Every deck writes its presets beside its raw file as 'start VECTOR VALUE TOL T_NS' lines; tools/measure.py
   refuses a run that is off any of them (VOUT at 0 and 50 ns, vcl at 50 ns, both gates off at 0 ns).
 - Simulated time, at the definitions' floors: regulation 3.2 us (4.0 us at 5.0 V, 14 MHz and 20 mA, where the
-  loop's tail is slow: doc/notes/regulation-5v-preset.md), eff 3.0 us, load_step 2.9 us (step at 0.4 us), startup
+  loop's tail is slow: doc/notes/regulation-5v-preset.md; at 3.8 V and 20 mA 4.2 us at 14 MHz and 5.0 us at 6 MHz,
+  where the codes trim down from 15 and settle at 2.2-2.7 us), eff 3.0 us, load_step 2.9 us (step at 0.4 us), startup
   5.3 us after the release (5 us after act rises, which it does 0.06-0.10 us after the release).
 
 ## loop (loop.pm_deg, R7, R8)
