@@ -26,8 +26,8 @@ README's results section, unless a block deck is named; "open" items are on sign
        and body on w); on = gate at vgl from the on-level block.
      - regulation_high at 5.0 V, 0.5 mA (locked row); stage.stage_min_ma (project row: the stage's floor with vcl at
        its bottom)
-     - met at 5.0 V, 0.5 mA: the off level is the well (MUP); the stage's floor at the bottom of vcl is -0.61 to -0.31
-       mA (stage bench, tt) and the 5.0 V regulation runs at 0.5 mA hold 3.299-3.303 V at every corner
+     - met at 5.0 V, 0.5 mA: the off level is the well (MUP); the stage's floor at the bottom of vcl is -0.55 to -0.19
+       mA (stage bench, tt) and the 5.0 V regulation runs at 0.5 mA hold 3.298-3.301 V at every corner
    * - R2
      - With the well on VOUT the drain-well diode bypasses the regulation at 5.0 V and pushes VOUT to 3.4-3.6 V.
      - critical
@@ -35,8 +35,8 @@ README's results section, unless a block deck is named; "open" items are on sign
        tied to VOUT. Junction areas on every power device.
      - regulation rows at 5.0 V; passive bench (threshold_margin) shows the body diodes rectify
      - partly met: passive bench shows the body diodes rectify (threshold_margin 481-530 mV at every corner); regulation
-       at 5.0 V met at 11 of 12 conditions (3.280-3.312 V); ff 5.0 V, 6 MHz, 20 mA finds no settled window, VOUT moving
-       with the load's own time constant while the stage hardly follows vcl (signoff/pending, regulation rows)
+       at 5.0 V met at 7 of 12 conditions (3.297-3.302 V); five 5.0 V, 20 mA runs leave their presets within 50 ns and
+       are refused by the start check (signoff/pending, regulation rows; doc/notes/current-mode-5v-whole-circuit.md)
    * - R3
      - Turn-on lag eats the conduction window at 3.8 V, 14 MHz (42 mA at 0 ns lag, 15 mA at 6 ns).
      - major
@@ -102,7 +102,7 @@ README's results section, unless a block deck is named; "open" items are on sign
      - major
      - Preset starts, simulated time per bench at the definitions' floors, CPU measured per run.
      - doc/runs.md from the sign-off run; CI wall time in the closing note
-     - open: see R17 and R23 (doc/runs.md: 231.6 CPU-minutes, wall time 1915 s on 8 cores)
+     - open: see R17 and R23 (doc/runs.md: 200.2 CPU-minutes, wall time 1684 s on 8 cores; 231.6 in the run before it)
    * - R11
      - On mode and well changes AC can pass 5.5 V, the gate rating of the opposite low-side NMOS.
      - major
@@ -158,8 +158,9 @@ README's results section, unless a block deck is named; "open" items are on sign
      - Lean comparator (62 transistors against 125), preset starts, windows no longer than defined, a CPU figure
        printed by every deck, doc/runs.md generated from the sign-off run.
      - doc/runs.md; the closing note's CPU total
-     - open: 231.6 CPU-minutes of ngspice for make test against 200 (doc/runs.md), ~45 CPU-s per simulated us in active
-       operation (target ~45), wall time 1915 s on 8 cores (signoff/pending: ci_budget)
+     - open: 200.2 CPU-minutes of ngspice for make test against 200 (doc/runs.md; 231.6 in the run before it on nearly
+       the same decks), ~37 CPU-s per simulated us in active operation (target ~45), wall time 1684 s on 8 cores
+       (signoff/pending: ci_budget)
    * - R18
      - The operating point at ss failed and every ss run began with VOUT at 0.41 V.
      - critical
@@ -184,7 +185,7 @@ README's results section, unless a block deck is named; "open" items are on sign
      - High bias from a wake event (AC_x above ~1.5 V) until the polarity sample: ~35 % duty.
      - turnoff.icmp_ua (project row comparator_current); control_current
      - met: comparator 120-128 uA mean at 14 MHz (turnoff bench, current-mode stage, bias awake 32-36 % of the cycle);
-       control_current 295-367 uA at tt
+       control_current 255-367 uA at tt
    * - R21
      - A turn-off pull-up referenced to VOUT clamps the gate near VOUT at 5.0 V in current limit.
      - critical
@@ -208,9 +209,9 @@ README's results section, unless a block deck is named; "open" items are on sign
      - Rate measured on the revised circuit; each bench at its floor (regulation 3.2 us, eff 3.0 us, load_step 2.9
        us, startup 6 us).
      - doc/runs.md
-     - open: rate measured, ~45 CPU-s per simulated us in active operation (doc/runs.md); each bench at its definition's
-       floor (regulation 4.0 us only at 5.0 V, 14 MHz, 20 mA; startup 5.3 us after the release); total 231.6 CPU-minutes
-       (see R17)
+     - open: rate measured, ~37 CPU-s per simulated us in active operation (doc/runs.md); each bench at its definition's
+       floor or where a figure needs more (regulation 4.0 us at 5.0 V, 14 MHz, 20 mA, 4.2-5.0 us at 3.8 V, 20 mA;
+       startup 5.3 us after the release); total 200.2 CPU-minutes (see R17)
    * - R24
      - A checked start alone turns the ss failure into an error; uic leaves latches at 0 V.
      - critical
@@ -243,4 +244,4 @@ README's results section, unless a block deck is named; "open" items are on sign
      - minor
      - 0 V probes on both comparators' inp and inn and on the VDDL feed; measure.py sums them into iq_ua.
      - regulation.iq_ua (control_current)
-     - met: the probes are summed into iq_ua (control_current 295-367 uA at tt)
+     - met: the probes are summed into iq_ua (control_current 255-367 uA at tt)
