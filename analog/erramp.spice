@@ -46,15 +46,15 @@ XRH  hs    gnd   gnd  sky130_fd_pr__res_high_po w=0.35 l=100  $ copy of the onle
 * ---- tracking divider (en low only): 11 x 10 kohm, the same 4/11 tap as vs at a tenth of its impedance, so the
 * target follows a fast rise of vout before the hand-over (Css on the 255 k of the sense divider lagged ~0.35 us)
 XRT1  vout t1  gnd sky130_fd_pr__res_high_po w=0.35 l=9.06 $ unit 1 of 7 (top), 10 k
-XRT2  t1   t2  gnd sky130_fd_pr__res_high_po w=0.35 l=9.06 $
-XRT3  t2   t3  gnd sky130_fd_pr__res_high_po w=0.35 l=9.06 $
-XRT4  t3   t4  gnd sky130_fd_pr__res_high_po w=0.35 l=9.06 $
-XRT5  t4   t5  gnd sky130_fd_pr__res_high_po w=0.35 l=9.06 $
-XRT6  t5   t6  gnd sky130_fd_pr__res_high_po w=0.35 l=9.06 $
+XRT2  t1   t2  gnd sky130_fd_pr__res_high_po w=0.35 l=9.06 $ as XRT1
+XRT3  t2   t3  gnd sky130_fd_pr__res_high_po w=0.35 l=9.06 $ as XRT1
+XRT4  t3   t4  gnd sky130_fd_pr__res_high_po w=0.35 l=9.06 $ as XRT1
+XRT5  t4   t5  gnd sky130_fd_pr__res_high_po w=0.35 l=9.06 $ as XRT1
+XRT6  t5   t6  gnd sky130_fd_pr__res_high_po w=0.35 l=9.06 $ as XRT1
 XRT7  t6   vst gnd sky130_fd_pr__res_high_po w=0.35 l=9.06 $ unit 7 of 7
 XRT8  vst  t8  gnd sky130_fd_pr__res_high_po w=0.35 l=9.06 $ unit 1 of 4 (bottom)
-XRT9  t8   t9  gnd sky130_fd_pr__res_high_po w=0.35 l=9.06 $
-XRT10 t9   t10 gnd sky130_fd_pr__res_high_po w=0.35 l=9.06 $
+XRT9  t8   t9  gnd sky130_fd_pr__res_high_po w=0.35 l=9.06 $ as XRT1
+XRT10 t9   t10 gnd sky130_fd_pr__res_high_po w=0.35 l=9.06 $ as XRT1
 XRT11 t10  tb  gnd sky130_fd_pr__res_high_po w=0.35 l=9.06 $ unit 4 of 4
 XMTS  tb   enb   gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 $ on only while en is low (~21 uA at 2.3 V, none in regulation); ~0.3 k: vst ~0.3 % above vs
 XTGN vt    enb   vst  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 $ en low: target = the tap, so the OTA is balanced at hand-over
