@@ -33,14 +33,14 @@ XMG2 act_b h   vout vout sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 $ NAND pull
 XMG3 act_b o2  g3   gnd  sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 $ NAND pull-down (series)
 XMG4 g3    h   gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 $ NAND pull-down (series)
 XMG5 x    act_b vout vout sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 $ x = act, internal
-XMG6 x    act_b gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 $
+XMG6 x    act_b gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 $ half of XMG5: mid-rail trip
 XMG7 actb2 x   vout vout sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 $ buffer
-XMG8 actb2 x   gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 $
+XMG8 actb2 x   gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 $ half of XMG7
 XMG9 act  actb2 vout vout sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=2 $ output buffer: ~1 pF of en/act loads
-XMGA act  actb2 gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 $
+XMGA act  actb2 gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 $ half of XMG9
 * ---- act18: two inverters on vddl, fed from act (act = 0 -> act18 = 0 even with vout = 0) ----
 XMV1 a18b act  vddl vddl sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 $ gate up to vout: Vgs <= 3.4 - 1.71 off-side, safe
-XMV2 a18b act  gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 $
+XMV2 a18b act  gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 $ pull-down; act is a full vout swing, so 1 um suffices
 XMV3 act18 a18b vddl vddl sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 $ 1.71 V at ss: wide PMOS for the edge
-XMV4 act18 a18b gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 $
+XMV4 act18 a18b gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 $ as XMV2
 .ends detector

@@ -2,15 +2,15 @@
 .subckt erramp vout gnd vref ibias en vcl
 * ---- sense divider: 11 x 100 kohm (R = 963 + 997*L ohm, w = 0.35) -> 3.0 uA at 3.3 V ----
 XRD1  vout d1  gnd sky130_fd_pr__res_high_po w=0.35 l=99.40 $ unit 1 of 7 (top)
-XRD2  d1   d2  gnd sky130_fd_pr__res_high_po w=0.35 l=99.40 $
-XRD3  d2   d3  gnd sky130_fd_pr__res_high_po w=0.35 l=99.40 $
-XRD4  d3   d4  gnd sky130_fd_pr__res_high_po w=0.35 l=99.40 $
-XRD5  d4   d5  gnd sky130_fd_pr__res_high_po w=0.35 l=99.40 $
-XRD6  d5   d6  gnd sky130_fd_pr__res_high_po w=0.35 l=99.40 $
+XRD2  d1   d2  gnd sky130_fd_pr__res_high_po w=0.35 l=99.40 $ as XRD1
+XRD3  d2   d3  gnd sky130_fd_pr__res_high_po w=0.35 l=99.40 $ as XRD1
+XRD4  d3   d4  gnd sky130_fd_pr__res_high_po w=0.35 l=99.40 $ as XRD1
+XRD5  d4   d5  gnd sky130_fd_pr__res_high_po w=0.35 l=99.40 $ as XRD1
+XRD6  d5   d6  gnd sky130_fd_pr__res_high_po w=0.35 l=99.40 $ as XRD1
 XRD7  d6   vs  gnd sky130_fd_pr__res_high_po w=0.35 l=99.40 $ unit 7 of 7
 XRD8  vs   d8  gnd sky130_fd_pr__res_high_po w=0.35 l=99.40 $ unit 1 of 4 (bottom)
-XRD9  d8   d9  gnd sky130_fd_pr__res_high_po w=0.35 l=99.40 $
-XRD10 d9   d10 gnd sky130_fd_pr__res_high_po w=0.35 l=99.40 $
+XRD9  d8   d9  gnd sky130_fd_pr__res_high_po w=0.35 l=99.40 $ as XRD1
+XRD10 d9   d10 gnd sky130_fd_pr__res_high_po w=0.35 l=99.40 $ as XRD1
 XRD11 d10  gnd gnd sky130_fd_pr__res_high_po w=0.35 l=99.40 $ unit 4 of 4
 * ---- bias ----
 XMPB ibias ibias vout vout sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 nf=4 $ bias diode, 5 uA; wide PMOS family: low Vdsat
