@@ -69,21 +69,14 @@ def main(argv):
     if len(argv) < 3:
         raise SystemExit(__doc__)
     name, args = argv[1], argv[2:]
-    folders, loose = [], set()
-    late = False
-    for arg in args:
-        if arg == "--unsettled":
-            late = True
-            continue
-        folders.append(pathlib.Path(arg))
-        if late:
-            loose.add(len(folders) - 1)
+    split = args.index("--unsettled") if "--unsettled" in args else len(args)
+    folders = [(pathlib.Path(f), False) for f in args[:split]] + [(pathlib.Path(f), True) for f in args[split + 1:]]
     runs = {}
-    for index, folder in enumerate(folders):
+    for folder, unsettled in folders:
         for raw in sorted(folder.rglob("regulation.raw")):
-            runs[key_of(raw.parent)] = (raw.parent, index in loose)
+            runs[key_of(raw.parent)] = (raw.parent, unsettled)
     if not runs:
-        raise SystemExit(f"no regulation runs under {', '.join(map(str, folders))}")
+        raise SystemExit(f"no regulation runs under {', '.join(str(f) for f, _ in folders)}")
     vcl, vout, notes = {}, {}, []
     for key, (run, unsettled) in runs.items():
         vcl[key], vout[key], drift = entry(run, unsettled)
