@@ -102,7 +102,8 @@ README's results section, unless a block deck is named; "open" items are on sign
      - major
      - Preset starts, simulated time per bench at the definitions' floors, CPU measured per run.
      - doc/runs.md from the sign-off run; CI wall time in the closing note
-     - open: see R17 and R23 (doc/runs.md: 200.2 CPU-minutes, wall time 1684 s on 8 cores; 231.6 in the run before it)
+     - open: see R17 and R23 (doc/runs.md: 210.2 CPU-minutes, wall time 1770 s on 8 cores; 200.2 and 207.4 in two other
+       runs of the same decks)
    * - R11
      - On mode and well changes AC can pass 5.5 V, the gate rating of the opposite low-side NMOS.
      - major
@@ -158,8 +159,8 @@ README's results section, unless a block deck is named; "open" items are on sign
      - Lean comparator (62 transistors against 125), preset starts, windows no longer than defined, a CPU figure
        printed by every deck, doc/runs.md generated from the sign-off run.
      - doc/runs.md; the closing note's CPU total
-     - open: 200.2 CPU-minutes of ngspice for make test against 200 (doc/runs.md; 231.6 in the run before it on nearly
-       the same decks), ~37 CPU-s per simulated us in active operation (target ~45), wall time 1684 s on 8 cores
+     - open: 210.2 CPU-minutes of ngspice for make test against 200 (doc/runs.md; 200.2-231.6 over four runs of nearly
+       the same decks), ~38 CPU-s per simulated us in active operation (target ~45), wall time 1770 s on 8 cores
        (signoff/pending: ci_budget)
    * - R18
      - The operating point at ss failed and every ss run began with VOUT at 0.41 V.
@@ -209,9 +210,9 @@ README's results section, unless a block deck is named; "open" items are on sign
      - Rate measured on the revised circuit; each bench at its floor (regulation 3.2 us, eff 3.0 us, load_step 2.9
        us, startup 6 us).
      - doc/runs.md
-     - open: rate measured, ~37 CPU-s per simulated us in active operation (doc/runs.md); each bench at its definition's
+     - open: rate measured, ~38 CPU-s per simulated us in active operation (doc/runs.md); each bench at its definition's
        floor or where a figure needs more (regulation 4.0 us at 5.0 V, 14 MHz, 20 mA, 4.2-5.0 us at 3.8 V, 20 mA;
-       startup 5.3 us after the release); total 200.2 CPU-minutes (see R17)
+       startup 5.3 us after the release); total 210.2 CPU-minutes (see R17)
    * - R24
      - A checked start alone turns the ss failure into an error; uic leaves latches at 0 V.
      - critical
