@@ -10,7 +10,10 @@ high-side switch currents at 14 MHz, with a known forward and reverse charge per
 - truncated.raw: known_reverse cut off in the middle of its binary data;
 - start_good.raw / start_fallback.raw / start_latch.raw: 100 ns of a preset start (VOUT, a bias gate and a latch
   node) with the presets in a .txt beside each, as the decks write them: one that holds its presets, one whose
-  VOUT begins at 0.41 V (an operating point that fell back to a transient one), one whose latch sits half-way.
+  VOUT begins at 0.41 V (an operating point that fell back to a transient one), one whose latch sits half-way;
+- cold_ok.raw / cold_chatter.raw / cold_early.raw: starts from zero energy (VOUT, VLOAD, act) with t_max beside
+  each: one that reaches 3.2 V at a known time with one rise of act, one whose act changes four times after its
+  first rise and that never reaches 3.2 V by t_max, and that one cut off 10 us before t_max.
 The expected figures are written beside them in expected.txt.
 """
 
@@ -83,6 +86,40 @@ def start_cases(folder):
         (folder / f"{name}.txt").write_text("fc = 1.4e7\n" + START_PRESETS)
 
 
+COLD_RISE, COLD_T32, COLD_MAX = 8e-6, 23e-6, 40e-6
+COLD_TOGGLES = (10e-6, 12e-6, 14e-6, 16e-6)    # act's changes after its first rise in the chatter case
+
+
+def cold_cases(folder):
+    """Cold starts: VOUT climbs from zero to 2.35 V by COLD_RISE, where act rises; the output then reaches 3.2 V at
+    COLD_T32 (the deck stops there), or stays near 2.3 V while act falls and rises again (COLD_TOGGLES)."""
+    t = time_axis_us(COLD_MAX)
+    vout = np.where(t < COLD_RISE, 2.35 * t / COLD_RISE, 2.35 + (3.2 - 2.35) * (t - COLD_RISE) / (COLD_T32 - COLD_RISE))
+    # below 1 V act floats near VOUT (as the detector's output does at zero energy): that is no change of mode
+    act = np.where(t < COLD_RISE, np.where(vout < 0.9, 1.05 * vout, 0.02), vout)
+    ok = t <= COLD_T32 + 5e-9    # the deck stops at the first step past 3.2 V
+    write_raw(folder / "cold_ok.raw", {"time": t[ok], "v(vload)": vout[ok], "v(vout)": vout[ok],
+                                       "v(xdut.act)": act[ok], "v(ac1)": 0 * t[ok], "v(ac2)": 0 * t[ok]})
+    flat = np.where(t < COLD_RISE, vout, 2.35 - 0.05 * np.sin(1e6 * t))
+    high = t >= COLD_RISE
+    for edge in COLD_TOGGLES:
+        high ^= t >= edge
+    vectors = {"time": t, "v(vload)": flat - 1e-3, "v(vout)": flat, "v(xdut.act)": np.where(high, flat, np.where(t < COLD_RISE, act, 0.02)),
+               "v(ac1)": 0 * t, "v(ac2)": 0 * t}
+    write_raw(folder / "cold_chatter.raw", vectors)
+    early = t <= COLD_MAX - 10e-6
+    write_raw(folder / "cold_early.raw", {name: wave[early] for name, wave in vectors.items()})
+    for name in ("cold_ok", "cold_chatter", "cold_early"):
+        (folder / f"{name}.txt").write_text(f"fc = 6e6\nt_max = {COLD_MAX:g}\n")
+
+
+def time_axis_us(end, seed=2):
+    """A non-uniform time step of 1-3 ns up to `end`, fixed seed."""
+    steps = np.random.default_rng(seed).uniform(1e-9, 3e-9, size=int(end / 1e-9))
+    t = np.concatenate(([0.0], np.cumsum(steps)))
+    return np.append(t[t < end], end)
+
+
 def main(folder):
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -95,6 +132,7 @@ def main(folder):
     whole = (folder / "known_reverse.raw").read_bytes()
     (folder / "truncated.raw").write_bytes(whole[: len(whole) * 2 // 3])
     start_cases(folder)
+    cold_cases(folder)
     (folder / "expected.txt").write_text(f"qf = {QF:.9e}\nqr = {QR:.9e}\nrev_pct = {100 * QR / QF:.9e}\n")
 
 

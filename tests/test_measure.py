@@ -111,3 +111,38 @@ def test_post_refuses_a_bad_start():
     assert done.returncode != 0
     assert "start check" in done.stderr
     assert " = " not in done.stdout
+
+
+def cold(name):
+    done = subprocess.run([sys.executable, str(HERE.parent / "tools" / "measure.py"), "coldstart", str(CASES / f"{name}.raw")],
+                          capture_output=True, text=True)
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines())
+    return done, {key: float(value) for key, value in figures.items()}
+
+
+def test_cold_start_reaching_the_target_once():
+    done, figures = cold("cold_ok")
+    assert done.returncode == 0, done.stderr
+    assert figures["t32_us"] == pytest.approx(1e6 * gen_cases.COLD_T32, abs=0.01)
+    assert figures["act_rise_us"] == pytest.approx(1e6 * gen_cases.COLD_RISE, abs=0.01)
+    assert figures["chatter"] == 0
+
+
+def test_cold_start_that_falls_back_and_never_arrives():
+    done, figures = cold("cold_chatter")
+    assert done.returncode == 0, done.stderr
+    assert figures["t32_us"] == measure.NEVER
+    assert figures["act_rise_us"] == pytest.approx(1e6 * gen_cases.COLD_RISE, abs=0.01)
+    assert figures["chatter"] == len(gen_cases.COLD_TOGGLES)
+
+
+def test_cold_start_cut_off_before_its_end_is_refused():
+    done, figures = cold("cold_early")
+    assert done.returncode != 0
+    assert "stopped early" in done.stderr
+    assert not figures
+
+
+def test_cold_start_without_its_longest_end_is_refused():
+    with pytest.raises(measure.MeasureError, match="t_max"):
+        measure.measure("coldstart", CASES / "cold_ok.raw", fc=6e6)

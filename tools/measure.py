@@ -7,7 +7,7 @@ their post; it prints one "name = number" line per figure and nothing it did not
 missing, truncated, lacks a vector or is too short for a figure's window stops the script with a clear error and
 a non-zero exit, so that sign-off sees a failed run, never a zero.
 
-    measure.py BENCH RAW [--fc HZ]      # BENCH: regulation, eff, load_step, startup, passive
+    measure.py BENCH RAW [--fc HZ]      # BENCH: regulation, eff, load_step, startup, passive, coldstart
     measure.py RAW                      # the bench is taken from the file name (build/sim/tt_27_eff.raw)
 """
 
@@ -19,7 +19,7 @@ import sys
 
 import numpy as np
 
-BENCHES = ("regulation", "eff", "load_step", "startup", "passive")
+BENCHES = ("regulation", "eff", "load_step", "startup", "passive", "coldstart")
 
 # The vectors that the figures use, and the nodes and probes of the whole-circuit benches that they come from
 # (benches/probes.spice saves exactly these; a bench of blocks may write the short names itself).
@@ -459,6 +459,46 @@ def handover_climb(w, period, act_rise):
             **({"rev_pct_climb": 100.0 * max(forward)} if forward else {})}
 
 
+COLD_TARGET = 3.2     # V: the cold start's end, v(VLOAD) reaching it
+NEVER = 1000.0        # us: the time printed when the output has not reached the target by the run's longest end
+ACT_HIGH, ACT_LOW = 1.0, 0.5   # V: act is high above ~Vtn of the g5v0d10v5 gates that it drives, at any corner
+
+
+def act_changes(t, act, vout):
+    """Times at which the detector's act changes state, read with hysteresis: high above 60 % of VOUT and above
+    ACT_HIGH, low below 40 % of VOUT or below ACT_LOW. While VOUT is below ~1 V the detector's output floats near it
+    and drives nothing, so that is no mode."""
+    high_at = (act > 0.6 * vout) & (act > ACT_HIGH)
+    low_at = (act < 0.4 * vout) | (act < ACT_LOW)
+    state, changes = False, []
+    for k in range(len(t)):
+        if not state and high_at[k] or state and low_at[k]:
+            state = not state
+            changes.append(t[k])
+    return np.array(changes)
+
+
+def measure_coldstart(w, fc, t_max):
+    """Start from zero stored energy (the project's rows beside the model's cold start): t32_us, the time at which
+    v(VLOAD) first reaches 3.2 V (NEVER if not by t_max); chatter, the detector's mode changes after act first rose,
+    up to the run's end (the deck stops at 3.2 V)."""
+    t, vload = w.t, w["vload"]
+    reached = crossings(t, vload, COLD_TARGET, True)
+    if len(reached):
+        t32 = 1e6 * reached[0]
+    elif t[-1] >= t_max - 1e-9:
+        t32 = NEVER
+    else:
+        raise MeasureError(f"the run ends at {1e6 * t[-1]:.2f} us, before {COLD_TARGET} V and before its "
+                           f"{1e6 * t_max:g} us: it stopped early")
+    changes = act_changes(t, w["act"], w["vout"])
+    figures = {"t32_us": t32}
+    if len(changes):
+        figures.update({"act_rise_us": 1e6 * changes[0], "chatter": len(changes) - 1})
+    figures.update({"vload_end": float(vload[-1]), "vac_max": vac_max(w)})
+    return figures
+
+
 def measure_passive(w, fc):
     t = w.t
     if t[-1] - t[0] < 1e-6:
@@ -502,7 +542,7 @@ def check_start(w, starts):
                                "the run did not start from its presets (operating point, bias or latch state)")
 
 
-def measure(bench, path, fc=None, t_step=None, starts=None, t_start=0.0):
+def measure(bench, path, fc=None, t_step=None, starts=None, t_start=0.0, t_max=None):
     w = Waves(path)
     if bench in START_BENCHES:
         check_start(w, starts or [])
@@ -514,6 +554,10 @@ def measure(bench, path, fc=None, t_step=None, starts=None, t_start=0.0):
         raise MeasureError(f"{bench} needs the carrier frequency (--fc)")
     if bench == "startup":
         return measure_startup(w, fc, t_start)
+    if bench == "coldstart":
+        if t_max is None:
+            raise MeasureError("coldstart needs the run's longest end (t_max, beside the raw file)")
+        return measure_coldstart(w, fc, t_max)
     return {"regulation": measure_regulation, "eff": measure_eff, "passive": measure_passive}[bench](w, fc)
 
 
@@ -539,7 +583,7 @@ def main(argv=None):
             bench, path = options.args
         else:
             raise MeasureError(f"usage: measure.py [BENCH] RAW, with BENCH one of {', '.join(BENCHES)}")
-        fc, t_step, starts, t_start = options.fc, options.t_step, [], 0.0
+        fc, t_step, starts, t_start, t_max = options.fc, options.t_step, [], 0.0, None
         side = pathlib.Path(path).with_suffix(".txt")
         if side.is_file():  # the decks write the conditions of the run and their presets beside the raw file
             text = side.read_text()
@@ -547,8 +591,9 @@ def main(argv=None):
             fc = fc or (float(given["fc"]) if "fc" in given else None)
             t_step = t_step or (float(given["t_step"]) if "t_step" in given else None)
             t_start = float(given.get("t_start", 0.0))
+            t_max = float(given["t_max"]) if "t_max" in given else None
             starts = parse_starts(text)
-        figures = measure(bench, path, fc, t_step, starts, t_start)
+        figures = measure(bench, path, fc, t_step, starts, t_start, t_max)
     except MeasureError as error:
         print(f"measure.py: error: {error}", file=sys.stderr)
         return 2
