@@ -36,13 +36,17 @@ XMM2 yb    xa    gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 nf=1 $ bottom mi
 * ---- type-II network ----
 XRZ  vcl   rz    gnd sky130_fd_pr__res_high_po w=0.35 l=269.9 $ Rz = 270 kohm (l = (Rz - 963)/997 um): crossover ~0.15-0.7 MHz over stage gains 14-70 mA/V
 XCC  rz    gnd   sky130_fd_pr__cap_mim_m3_1 w=100 l=100     $ Cc ~20 pF: zero ~29 kHz with Rz, below fc/5 at the lowest crossover of the light-load points
-* ---- entry into active mode: en low holds vcl at the bottom of its range (no drive) and the target on the divided vout ----
+* ---- entry into active mode: while en is low, vcl and Cc sit on the hold, the stage's need at VOUT ~2.3 V ----
 XIEP enb   en    vout vout sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 $ en inverter (works from vout 2.1 V, ss -40 C)
 XIEN enb   en    gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
-XMEN vcl   enb   hd   gnd  sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 $ en low: vcl and Cc on hd, a small limit: no dead zone to slew through after en
-XMB4 hd    ibias vout vout sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1 $ 1/8 -> 0.6 uA into the hold diode
-XMDH hd    hd    hs   gnd  sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 $ hold level: copy of the onlevel's linear V-I device at 0.6 uA (vcl ~1.0 V, limit ~15 mA, Vsg ~1.1 V): the switches conduct at once
-XRH  hs    gnd   gnd  sky130_fd_pr__res_high_po w=0.35 l=100  $ copy of the onlevel's 100 k
+XMB4 hq    ibias vout vout sky130_fd_pr__pfet_g5v0d10v5 w=24 l=1 nf=6 $ ~30 uA: Cc precharged at ~1.5 V/us, as fast as VOUT's passive rise
+XMHS hd    en    hq   vout sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 $ hold source off while en is high: nothing drawn in regulation
+XMDH hd    hd    hs   gnd  sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 $ hold level: 10x copy of the onlevel's linear V-I device at ~40 uA, so the hold is its law at ~4 uA
+XRH  hs    gnd   gnd  sky130_fd_pr__res_high_po w=0.35 l=9.06 $ 1/10 of the onlevel's 100 k
+XMEN vcl   enb   hd   gnd  sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 $ vcl on the hold while en is low
+XMEP vcl   en    hd   vout sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 $ PMOS half: the hold (~1.5-2.0 V) lies above vout - Vtn at vout 2.3 V
+XMZN vcl   enb   rz   gnd  sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 $ Rz shorted while en is low: Cc charges with vcl, so vcl does not drop to Cc at the release
+XMZP vcl   en    rz   vout sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5
 * ---- tracking divider (en low only): 11 x 10 kohm, the same 4/11 tap as vs at a tenth of its impedance, so the
 * target follows a fast rise of vout before the hand-over (Css on the 255 k of the sense divider lagged ~0.35 us)
 XRT1  vout t1  gnd sky130_fd_pr__res_high_po w=0.35 l=9.06 $ unit 1 of 7 (top), 10 k

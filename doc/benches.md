@@ -21,12 +21,25 @@ Then the rail ramps from 0 to 3.3 V in 20 us from a zero state (uic) and is held
 from the rail reaching 2.1 V (the detector's falling threshold) until every output stays within 10 % of its
 operating value; 1000 if it is not there at the end.
 
+## coldstart (the project's cold start on transistors)
+
+The whole circuit, every analog block on transistors and the trim logic in d_cosim, starts from zero stored energy:
+no operating point and no initial condition (uic, every node at 0 V). VDDL ramps from 0 to its corner value in 20 ns
+through 1 ohm, so that act18 holds the logic in reset; VREF comes through 1 kohm and 10 pF. The carrier's envelope
+rises linearly from 0 to 3.8 V over 20 us at 6 MHz and is at full amplitude from the start at 14 MHz (the coil's
+own Q sets the ring-up there). The load is 330 ohm (10 mA at 3.3 V). The run stops when v(VLOAD) passes 3.2 V, or
+at 40 us. t32_us is the time of that crossing (1000 when the output is still below 3.2 V at 40 us), chatter the
+number of changes of act after its first rise. act counts as high above 60 % of VOUT and 1.0 V and as low below
+40 % of VOUT or 0.5 V: while VOUT is below ~1 V the detector's output floats near VOUT and drives nothing. vac_max
+is printed for R11.
+
 ## The bench environment (benches/env.spice, benches/whole.spice, benches/probes.spice)
 
 - carrier: between ac1 and ac2 a sine of peak {amp} at {fc} in series with L = {lcoil}, C = 1/((2 pi fc)^2 lcoil)
   and R = 2 pi fc lcoil / {qcoil}, so that the open-circuit peak across AC1-AC2 is {amp}. vic measures the coil
   current into AC1. 100 Mohm from ac2 to ground keeps the floating coil's DC level defined. coil_on = 0
-  (alterparam) silences the carrier for a deck's slow detector ramp before its main transient.
+  (alterparam) silences the carrier for a deck's slow detector ramp before its main transient. carrier_ramp is the
+  same coil with the source's envelope rising linearly over t_ramp (coldstart).
 - whole.spice instantiates the top as xdut and the coil as xcar, with the on-chip output, the 1 nH bond wire, the
   load capacitor and the load's 0 V probe; each deck adds its load resistor and presets.
 - probes.spice saves only the nodes and currents that tools/measure.py names (SIGNALS, CONTROL_PROBES, GATE_FEEDS).

@@ -129,8 +129,10 @@ diode on VOUT leaves the V-I devices little headroom and the booster's reference
 
 Ports: vout, gnd, vref, ibias (sinks 5 uA), en (= act), vcl. A folded cascode with an NMOS pair compares the divided
 VOUT (11 res_high_po units, 4/11) with a target vt; vcl rises when VOUT is low. Series Rz (270 kohm) and Cc on vcl
-(type II, R7). Entry into active mode (R16, R22): while en is low vcl is held at 1.00 V by a copy of the on-level's
-V-I device (the onset of conduction, no drive) and vt follows the divided VOUT through a pass gate, so the amplifier
-is balanced at the hand-over (a 10 kohm-unit copy of the divider, switched on only while en is low, feeds the pass
+(type II, R7). Entry into active mode (R16, R22): while en is low vcl and Cc (Rz shorted by a pass gate) sit on a
+hold clamp, a 10x copy of the on-level's linear V-I device on 10 kohm, so that the hold is that law at ~4 uA (~1.6 V
+at every corner, about the stage's need at VOUT ~2.3 V); a ~40 uA source, off while en is high, precharges Cc onto it
+within ~1-2 us of the bias starting, so a real passive rise reaches the hold too. vt follows the divided VOUT through
+a pass gate, so the amplifier is balanced at the hand-over (a 10 kohm-unit copy of the divider, switched on only while en is low, feeds the pass
 gate, so vt keeps up with a fast rise of VOUT); afterwards vt relaxes to VREF through 5 Mohm and 1.2 pF (~6 us). A
 PMOS clamp from the 6/11 tap sets vcl's ceiling (~2.8 V), which Cc cannot charge past.
