@@ -63,7 +63,7 @@ XRT11 t10  tb  gnd sky130_fd_pr__res_high_po w=0.35 l=9.06 $ unit 4 of 4
 XMTS  tb   enb   gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 $ on only while en is low (~21 uA at 2.3 V, none in regulation); ~0.3 k: vst ~0.3 % above vs
 XTGN vt    enb   vst  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 $ en low: target = the tap, so the OTA is balanced at hand-over
 XTGP vt    en    vst  vout sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 $ (pass gate: the tap 0.76 V at vout 2.1 V)
-XRSS vref  vt    gnd  sky130_fd_pr__res_high_po w=0.35 l=5000  $ soft start: vt relaxes from vs to vref, tau = Rss*Css ~6 us (VOUT climbs ~0.15 V/us: ~2x the 10 mA load at 5.0 V); 5 M: <= 0.1 uA into the divider while en is low (vs kick < 10 mV)
+XRSS  vref  vt    gnd  sky130_fd_pr__res_high_po w=0.35 l=3008  $ soft start: vt relaxes from the tap to vref, tau = Rss*Css ~3.6 us: 3.2 V ~8 us after the hand-over (erramp_softstart, 5.0 V); 3 M: <= 0.15 uA into the tracking tap while en is low (~4 mV)
 XCSS vt    gnd   sky130_fd_pr__cap_mim_m3_1 w=24 l=24         $ Css ~1.2 pF (+ ~0.1 pF of XMA's gate)
 * ---- ceiling: vcl <= v(d5) + Vsg; d5 = 6/11 vout = 1.8 V, so vcl <= ~2.8 V: past the full-drive end of the onlevel (~2.4 V) ----
 XMCL gnd   d5    vcl  vcl  sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 $ clamp: sinks the OTA's 7.5 uA within ~0.1 V; Cc cannot charge past it

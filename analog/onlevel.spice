@@ -21,9 +21,13 @@ XMR  vgl vgl  w    w    sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5   $ level diode, 
 XRPU w   vgl  gnd  sky130_fd_pr__res_high_po w=0.35 l=2000       $ ~2 M: vgl = w (switch off) with no Iref
 XCGL vgl w    sky130_fd_pr__cap_mim_m3_1 w=140 l=140            $ ~40 pF reservoir to w: the gate (~8 pF) moves vgl by ~1/6 of Vsg at turn-on
 XMR1 r1  r1   w    w    sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 $ reference replica at the level diode's density (Iref)
-XCR1 r1  w    sky130_fd_pr__cap_mim_m3_1 w=8 l=8                $ ~0.13 pF: r1 follows w's swing
+XCR1 r1  r2   sky130_fd_pr__cap_mim_m3_1 w=8 l=8                $ ~0.13 pF: r1 rides on r2, so it follows w's swing only while XMSW ties r2 to XCR2
 XMR2 r2  r2   r1   r1   sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 $ shift r1 down by MF's Vsg at MF's density (MF rests at Iref); own well on its source: no body effect, r2 above the sink's compliance up to Vsg ~w - 1
-XCR2 r2  w    sky130_fd_pr__cap_mim_m3_1 w=23 l=23              $ ~1 pF: r2 follows w, and holds against MF's gate coupling from vgl
+XCR2 c2  w    sky130_fd_pr__cap_mim_m3_1 w=23 l=23              $ ~1 pF: r2 follows w, and holds against MF's gate coupling from vgl, while XMSW is on
+XMSW c2  q    r2   gnd  sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5  $ on while the chain has headroom (q at w for w >= ~2.8 V at ss, ~2.6 V tt, ~2.2 V ff): the reference as before at 3.3 and 5.0 V
+XMDT q   d2   r2   gnd  sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2     $ XMN1's copy with its source on r2: ~Iref, pulls q to r2 once r2 falls to XMN2's compliance (~0.15-0.25 V, low w)
+XMQ  q   r1   w    w    sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=4   $ XMR1's copy at 1/8: ~Iref/8 pulls q to w while XMDT is off
+XCQ  q   w    sky130_fd_pr__cap_mim_m3_1 w=16 l=16              $ ~0.5 pF: q follows w over the cycle. XMSW off: r1 lags w's rise at turn-on, the booster holds vgl deeper (Vsg ~1.6 V against ~1.3 V at ss -40 C, VOUT 2.35 V)
 XMF  x   r2   vgl  vgl  sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 ad=29 as=29 pd=201 ps=201 $ sense: conducts once the gate's charge lifts vgl above r1 (x16 per 0.1 V in weak inversion); own well on vgl as XMR2's on r1
 XRX  x   gnd  gnd  sky130_fd_pr__res_high_po w=0.35 l=20         $ 20 k: x below Vtn at rest (Iref <= 27 uA), booster on from ~60 uA in MF; ~5 ns to release XMB
 XMB  vgl x    gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 ad=29 as=29 pd=201 ps=201 $ booster: sinks the gate's charge at turn-on (mA), off at rest

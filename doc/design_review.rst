@@ -2,7 +2,8 @@ Maprex design review table
 ==========================
 
 The project's one review table: every finding of the design reviews (R1-R13 on the plan, R14-R19 on the first
-cut, R20-R24 on the revised plan) and the four cases of the second review of the plan. Each row gives the failing
+cut, R20-R24 on the revised plan), the four cases of the second review of the plan, and the cold start found by
+the project's own runs. Each row gives the failing
 case, its severity, the fix, the test or run that covers it and its status. Severity: *critical* = a locked row
 cannot be met or measured until it is fixed; *major* = a locked row is at risk at some corner or condition;
 *minor* = cost, margin or observability. The figures in the status column come from the sign-off run named in the
@@ -95,8 +96,8 @@ README's results section, unless a block deck is named; "open" items are on sign
      - threshold_margin at every corner; the comparator's block deck at VOUT 2.1 V, ss -40 C
      - partly met: detector, bias and erramp from 2.1 V at ss -40 C (block decks); the comparator decides once a cycle
        at VOUT 2.1 V, ss -40 C (turnoff bench at vo=2.1: turn-off 2.8 ns, turn-on 3.7 ns, code 0 at +31 mV);
-       handover_time met at every corner (0.19-1.44 us); the on-level stays starved at VOUT ~2.3 V and ss has two mode
-       changes (signoff/pending: handover_chatter)
+       handover_time met at every corner; with the on-level's reference freed from w at low w (Vsg ~1.6 V at VOUT
+       2.35 V, ss -40 C) no mode change after the hand-over at any corner (handover_chatter met)
    * - R10
      - CI: ~118 whole-circuit transients of 3-7 us, 26-43 min on 8 cores before faults and layout.
      - major
@@ -148,11 +149,13 @@ README's results section, unless a block deck is named; "open" items are on sign
    * - R16
      - Entry into active mode at full drive: at 5.0 V the first pulse reached 446 mA and the run stopped at 35 ns.
      - critical
-     - en low holds vcl at the bottom of its range (zero drive); the loop raises it.
+     - en low holds vcl and Cc on a clamp at the on-level's law at ~4 uA (~1.6 V, the stage's need at VOUT ~2.3 V,
+       with no full-drive pulse); the loop raises it from there.
      - startup at 5.0 V (project rows handover_peak_5v, handover_overshoot_5v)
-     - partly met: the hand-over starts from vcl's hold with no full-drive pulse and every startup run completes
-       (handover_time met); after it the output ends the run at 2.17-2.79 V, so the climb rows are not measured
-       (signoff/pending: handover_peak_5v; doc/notes/startup-climb-low-vout.md, doc/notes/onlevel-low-vout.md)
+     - partly met: the hand-over starts from vcl's hold with no full-drive pulse (handover_time met); the ss 5.0 V,
+       14 MHz startup run stops with 'timestep too small' ~0.8 us after the release; the others end their run with
+       VLOAD below the window, so the climb rows are not measured (signoff/pending: handover_peak_5v;
+       doc/notes/coldstart-handover-low-vout.md)
    * - R17
      - Complete whole-circuit runs took 500-830 CPU-s; ~90 needed, past CI's limit.
      - major
@@ -225,8 +228,10 @@ README's results section, unless a block deck is named; "open" items are on sign
      - major
      - Bias-free defaults: act is the AND of the comparison and a bias-running sense; drv low without bias or en;
        gates on their wells through 200 kohm; wells tied to VOUT through a gate that defaults low.
-     - benches/blocks/detector_ramp.sp; the whole-chip ramp (coldramp) comes with the corners issue
-     - open: the whole-chip ramp from zero energy comes with the corners issue (signoff/pending: coldramp)
+     - benches/blocks/detector_ramp.sp; the whole-chip start from zero energy at each corner (coldstart bench,
+       project rows cold_start_transistors, cold_start_chatter)
+     - met on the schematic: every corner and both carriers reach 3.2 V from zero energy with no mode change
+       (cold_start_transistors, cold_start_chatter)
    * - case 2
      - Turn-on lead and turn-off advance overlap: a second turn-on into reverse current.
      - major
@@ -246,3 +251,10 @@ README's results section, unless a block deck is named; "open" items are on sign
      - 0 V probes on both comparators' inp and inn and on the VDDL feed; measure.py sums them into iq_ua.
      - regulation.iq_ua (control_current)
      - met: the probes are summed into iq_ua (control_current 255-367 uA at tt)
+   * - cold start
+     - From zero energy at ss -40 C the output never regulated: vcl far below the stage's need, Vsg capped near 1.3 V
+       at VOUT 2.3 V.
+     - critical
+     - Precharged hold at the law; reference freed from w at low w; faster soft start.
+     - cold_start_transistors, cold_start_chatter
+     - met on the schematic at every corner (signoff run named in the README)

@@ -16,7 +16,7 @@ import sys
 
 CPU_S = re.compile(r"^cpu_s = ([0-9.eE+-]+)", re.M)
 SIM_US = re.compile(r"^sim_us = ([0-9.eE+-]+)", re.M)
-BUDGET_CPU_MIN = 200      # architecture, section 3: `make test` within 200 CPU-minutes
+BUDGET_CPU_MIN = 100      # architecture, section 3: `make test` within 100 CPU-minutes
 ACTIVE = ("spec/regulation", "spec/eff", "spec/load_step")   # the whole circuit in active operation from start to end
 
 
@@ -68,9 +68,10 @@ def render(groups, run_name):
     act_sim = sum(g["sim"] for k, g in groups.items() if k in ACTIVE)
     if act_sim > 0:
         lines += ["", f"The whole circuit in active operation (regulation, eff and load_step, whose runs are active from "
-                  f"start to end) ran at {act_cpu / act_sim:.1f} CPU-s per simulated us (architecture, section 3: about 45). "
+                  f"start to end) ran at {act_cpu / act_sim:.1f} CPU-s per simulated us (architecture, section 3: about 20). "
                   "The other benches' microseconds include slow ramps of a few blocks (passive, bias_start, the startup "
-                  "bench's threshold ramp with the coil silent), which cost little."]
+                  "bench's threshold ramp with the coil silent), which cost little; coldstart's runs are the whole "
+                  "circuit from zero stored energy, passive until act rises and active after it."]
     lines += ["", f"ngspice CPU in all: {total_cpu / 60:.1f} CPU-minutes (budget for `make test`: {BUDGET_CPU_MIN} "
               "CPU-minutes with every run complete, architecture section 3). The CPU of each run includes the loading "
               "of the models; the measurement scripts (posts) and signoff's own work are not counted. A run that "

@@ -121,9 +121,12 @@ Ports: w (the switch's well), vcl, vout, gnd, vgl. vcl sets a current Iref throu
 saturates at ~5000 Iref. A follower and an NMOS booster remove the gate's charge at turn-on; a reservoir capacitor
 holds vgl. With Iref = 0, vgl sits on w (the switch truly off: the stage's floor, R19). Above ~21 uA of the V-I
 current a sink pulls vgl toward 0 (full drive); a PMOS gated by vout disables it when w peaks ~1 V above vout, so at
-5.0 V the top of vcl stays a replica limit. Open (R9): at VOUT 2.1-2.5 V, after the hand-over, the V-I mirror's
-diode on VOUT leaves the V-I devices little headroom and the booster's reference chain holds the switch's Vsg at
-~1.2-1.5 V (notes "Start-up: after the hand-over at ~2.3 V ..." and "On-level and error amplifier at VOUT 2.1-2.5 V").
+5.0 V the top of vcl stays a replica limit. The booster's reference chain (two PMOS diodes on w over an NMOS sink,
+r1 and r2) follows w's swing through a capacitor on r2 while a headroom flag q is high; q falls once r2 reaches the
+sink's compliance (w below ~2.8 V at ss, ~2.6 V tt, ~2.2 V ff: between the hand-over and the regulation window), a switch then lets go
+of that capacitor, the reference lags w's rise at turn-on and the booster holds the gate deeper (Vsg ~1.6 V at ss
+-40 C, VOUT 2.35 V, against ~1.3 V). At 3.3 and 5.0 V q sits at w. Statically, at VOUT 2.1-2.5 V the V-I mirror's
+diode on VOUT still leaves the V-I devices little headroom (the static law tops out at ~1.5-1.6 V of Vsg).
 
 ## erramp (analog/erramp.spice)
 
@@ -134,5 +137,5 @@ hold clamp, a 10x copy of the on-level's linear V-I device on 10 kohm, so that t
 at every corner, about the stage's need at VOUT ~2.3 V); a ~40 uA source, off while en is high, precharges Cc onto it
 within ~1-2 us of the bias starting, so a real passive rise reaches the hold too. vt follows the divided VOUT through
 a pass gate, so the amplifier is balanced at the hand-over (a 10 kohm-unit copy of the divider, switched on only while en is low, feeds the pass
-gate, so vt keeps up with a fast rise of VOUT); afterwards vt relaxes to VREF through 5 Mohm and 1.2 pF (~6 us). A
+gate, so vt keeps up with a fast rise of VOUT); afterwards vt relaxes to VREF through 3 Mohm and 1.2 pF (~3.6 us at tt). A
 PMOS clamp from the 6/11 tap sets vcl's ceiling (~2.8 V), which Cc cannot charge past.

@@ -32,3 +32,36 @@ the bias starting. Cold start with it: tt 14 MHz 22.4 us, tt 6 MHz 37.1 us, ff 1
 ss 6 MHz still never (6 changes); ff 6 MHz stays at 2.28 V (above). Startup bench at tt: 3.8 V 14 MHz hand-over
 0.15 us, no change; 5.0 V 14 MHz 0.33 us and no change within 5 us (0.97 us and 2 changes before), with switch peaks
 of 126-163 mA over its first 4 us against 113-141 mA before (the 5.0 V entry collapses as before, R25).
+
+Fix 2 (on-level's reference at low w, and the soft start). One cycle read on the stage deck (VOUT held at 2.35 V,
+vcl 2.0 V, ss -40 C, 6 MHz, r1, r2, x, vgl, w saved): at rest r2 sits at 0.07 V (XMN2's compliance) and vgl at
+1.07 V, 1.31 V below w. While the switch conducts, w rises with AC from 2.38 to 3.79 V and r1 and r2 follow it
+through XCR1 and XCR2, so the booster keeps vgl at r2 + ~1 V and the switch's Vsg at 1.28 V (12.5 mA peaks, 4.4
+mA mean). Change: XCR2 reaches r2 through a switch XMSW that a headroom flag q closes only while r2 stands clear
+of XMN2's compliance (q at w for w above ~2.8 V at ss, ~2.6 V tt, ~2.2 V ff; DC operating points), and XCR1 ties
+r1 to r2 instead of w. At low w the reference no longer rides up with w at turn-on, so the booster holds vgl
+deeper: the same cycle gives Vsg 1.63 V, 85 mA peaks and 31 mA mean. At 3.3 and 5.0 V q sits at w and the
+reference follows w as before: onlevel_dc old against new at tt, ss and ff (corner temperatures and 27 C) differ
+by at most 1.7 mV of Vsg and 1.5 uA of draw. Soft start: with the on-level change alone the ss 6 MHz cold start had
+no mode change but ended at 3.155 V at 40 us, the climb following the target's ~7.5 us relaxation at ss (vcl
+1.7-1.8 V, below its ceiling), so Rss went from 5 to 3 Mohm (tau ~3.6 us at tt; erramp_softstart at 5.0 V: 3.2 V
+7.5-7.9 us after the hand-over at tt and ss, against 13.3-14.0 us, stage's mean current up to 32-36 mA against
+23-25 mA).
+
+Runs with fix 2 (`signoff sim signoff/maprex.toml coldstart --corner C --at amp=3.8 --at fc=F --at iload=10e-3`,
+and `startup`, `regulation`, `eff` likewise): cold start ss 6 MHz 35.6 us, tt 6 MHz 31.4 us, ff 6 MHz 31.8 us, no
+mode change; with the on-level change alone (5 Mohm) tt 14 MHz 22.4 us and ss 14 MHz 27.6 us, no mode change.
+Startup bench at 3.8 V, ss 6 MHz: no mode change, VLOAD 2.90 V at the end (2.21 V with fix 1). Regulation tt 3.8 V,
+14 MHz, 20 mA: 3.2962-3.3023 V, start check passed; eff there 84.96 %, reverse charge 3.18 %, codes 9 / 9. The
+largest AC rose: coldstart tt 14 MHz 9.09 V (7.50 V with fix 1), ff 6 MHz 6.74 V (5.07 V), R11.
+
+Fix 2 at 5.0 V: with the reference freed from w, the startup run at ss 5.0 V, 14 MHz stopped with 'timestep too
+small' 0.77 us after the release (by-hand reruns of its run.sp: the same with Rss at 5 Mohm; it completed with the
+old on-level and 3 Mohm). Read on the saved nodes: switch A's gate stayed at ~1.0 V after its turn-off while AC1
+was near 0 (-36 mA, backwards), and switch B then turned on with its gate at 0.5 V, 100 to 292 mA within 3 ns. Tried, not kept: a switch beside XMSW gated by the amplitude sense fb (the
+reference follows w again once fb holds a 5.0 V peak). fb is 0 in passive mode (the wells sit on VOUT) and needs a
+few cycles after the release, and the run still stopped at ss 5.0 V, 14 MHz (15.0 us) and now also at tt 5.0 V,
+14 MHz (15.7-16.0 us), which completes without it; in two first forms (a series device in q's pull-down behind an
+inverter on fb; the side switch with c2 floating at DC) the startup bench at ss -40 C lost its transient operating
+point ('Transient solution failed'). Open: the ss 5.0 V, 14 MHz startup run (rows handover_peak_5v and
+handover_overshoot_5v, not measured before either) stops; its cause was not run down beyond the cycle read above.
