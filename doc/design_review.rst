@@ -28,7 +28,7 @@ README's results section, unless a block deck is named; "open" items are on sign
      - regulation_high at 5.0 V, 0.5 mA (locked row); stage.stage_min_ma (project row: the stage's floor with vcl at
        its bottom)
      - met at 5.0 V, 0.5 mA: the off level is the well (MUP); the stage's floor at the bottom of vcl is -0.55 to -0.19
-       mA (stage bench, tt) and the 5.0 V regulation runs at 0.5 mA hold 3.298-3.301 V at every corner
+       mA (stage bench, tt) and the 5.0 V regulation runs at 0.5 mA hold 3.299-3.302 V at every corner
    * - R2
      - With the well on VOUT the drain-well diode bypasses the regulation at 5.0 V and pushes VOUT to 3.4-3.6 V.
      - critical
@@ -103,16 +103,16 @@ README's results section, unless a block deck is named; "open" items are on sign
      - major
      - Preset starts, simulated time per bench at the definitions' floors, CPU measured per run.
      - doc/runs.md from the sign-off run; CI wall time in the closing note
-     - open: see R17 and R23 (doc/runs.md: 210.2 CPU-minutes, wall time 1770 s on 8 cores; 200.2 and 207.4 in two other
-       runs of the same decks)
+     - open: see R17 and R23 (doc/runs.md: 620.3 CPU-minutes, wall time 5662 s on 8 cores, on a machine ~2.4x slower
+       than for the 210.2 CPU-minutes of the run before)
    * - R11
      - On mode and well changes AC can pass 5.5 V, the gate rating of the opposite low-side NMOS.
      - major
      - No g5v0d10v5 device above abs(Vgs) 5.5 V; every whole-circuit bench prints vac_max.
      - vac_max in every whole-circuit bench
-     - open: AC reaches up to 9.5 V in the 5.0 V whole-circuit runs and 10.35 V in the ss 5.0 V, 14 MHz load step with
-       the current-mode comparator; the driver's pull-up and keeper see abs(Vgs) up to the well (signoff/pending:
-       r11_well_domain)
+     - open: AC reaches up to 10.16 V in the 5.0 V whole-circuit runs with the current-mode comparator and 10.37 V in
+       the tt 5.0 V, 14 MHz startup run with the on-level's deeper gate at low VOUT; the driver's pull-up and keeper
+       see abs(Vgs) up to the well (signoff/pending: r11_well_domain)
    * - R12
      - Bias start-up was timed from a 2.5 V rail while the detector acts from 2.1 V.
      - minor
@@ -162,9 +162,9 @@ README's results section, unless a block deck is named; "open" items are on sign
      - Lean comparator (62 transistors against 125), preset starts, windows no longer than defined, a CPU figure
        printed by every deck, doc/runs.md generated from the sign-off run.
      - doc/runs.md; the closing note's CPU total
-     - open: 210.2 CPU-minutes of ngspice for make test against 200 (doc/runs.md; 200.2-231.6 over four runs of nearly
-       the same decks), ~38 CPU-s per simulated us in active operation (target ~45), wall time 1770 s on 8 cores
-       (signoff/pending: ci_budget)
+     - open: 620.3 CPU-minutes of ngspice for make test against 100 (doc/runs.md), 99 CPU-s per simulated us in active
+       operation, wall time 5662 s on 8 cores; the machine ran ~2.4x slower than for the run before (210.2 CPU-minutes,
+       38 CPU-s per us), and the cold start adds 80 CPU-minutes (signoff/pending: ci_budget)
    * - R18
      - The operating point at ss failed and every ss run began with VOUT at 0.41 V.
      - critical
@@ -181,15 +181,15 @@ README's results section, unless a block deck is named; "open" items are on sign
      - The on-level block puts vgl on w when vcl is at its bottom (switch truly off); the stage's floor is a project
        row.
      - stage.stage_min_ma (project row), regulation at 0.5 mA
-     - met on the stage bench at tt: -0.55 to -0.19 mA at the bottom of vcl, 30.0-48.4 mA at the top; regulation at 0.5
-       mA met at both amplitudes, both carriers and every corner (3.298-3.301 V)
+     - met on the stage bench at tt: -0.55 to -0.19 mA at the bottom of vcl, 29.8-48.6 mA at the top; regulation at 0.5
+       mA met at both amplitudes, both carriers and every corner (3.299-3.302 V)
    * - R20
      - Dynamic bias from arming is high ~95 % of the period: control current ~470 uA.
      - major
      - High bias from a wake event (AC_x above ~1.5 V) until the polarity sample: ~35 % duty.
      - turnoff.icmp_ua (project row comparator_current); control_current
      - met: comparator 120-128 uA mean at 14 MHz (turnoff bench, current-mode stage, bias awake 32-36 % of the cycle);
-       control_current 255-367 uA at tt
+       control_current 254-366 uA at tt
    * - R21
      - A turn-off pull-up referenced to VOUT clamps the gate near VOUT at 5.0 V in current limit.
      - critical
@@ -213,9 +213,9 @@ README's results section, unless a block deck is named; "open" items are on sign
      - Rate measured on the revised circuit; each bench at its floor (regulation 3.2 us, eff 3.0 us, load_step 2.9
        us, startup 6 us).
      - doc/runs.md
-     - open: rate measured, ~38 CPU-s per simulated us in active operation (doc/runs.md); each bench at its definition's
-       floor or where a figure needs more (regulation 4.0 us at 5.0 V, 14 MHz, 20 mA, 4.2-5.0 us at 3.8 V, 20 mA;
-       startup 5.3 us after the release); total 210.2 CPU-minutes (see R17)
+     - open: rate measured, 99 CPU-s per simulated us in active operation on a machine ~2.4x slower than for the run
+       before (doc/runs.md); each bench at its definition's floor or where a figure needs more (regulation 4.0 us at 5.0 V, 14 MHz, 20 mA, 4.2-5.0 us at 3.8 V, 20 mA;
+       startup 5.3 us after the release); total 620.3 CPU-minutes (see R17)
    * - R24
      - A checked start alone turns the ss failure into an error; uic leaves latches at 0 V.
      - critical
@@ -244,13 +244,13 @@ README's results section, unless a block deck is named; "open" items are on sign
      - Selector gated a threshold below VOUT; source tie while on; 4 pF well decap; the turn-off charge from w is
        small against the decap.
      - stage.stage_min_ma; regulation at 0.5 mA, 5.0 V
-     - met: stage floor (stage bench) and regulation at 0.5 mA, 5.0 V at every corner (3.298-3.301 V)
+     - met: stage floor (stage bench) and regulation at 0.5 mA, 5.0 V at every corner (3.299-3.302 V)
    * - case 4
      - The control-current probe misses current entering the comparators through inp, inn and VDDL.
      - minor
      - 0 V probes on both comparators' inp and inn and on the VDDL feed; measure.py sums them into iq_ua.
      - regulation.iq_ua (control_current)
-     - met: the probes are summed into iq_ua (control_current 255-367 uA at tt)
+     - met: the probes are summed into iq_ua (control_current 254-366 uA at tt)
    * - cold start
      - From zero energy at ss -40 C the output never regulated: vcl far below the stage's need, Vsg capped near 1.3 V
        at VOUT 2.3 V.

@@ -65,3 +65,7 @@ few cycles after the release, and the run still stopped at ss 5.0 V, 14 MHz (15.
 inverter on fb; the side switch with c2 floating at DC) the startup bench at ss -40 C lost its transient operating
 point ('Transient solution failed'). Open: the ss 5.0 V, 14 MHz startup run (rows handover_peak_5v and
 handover_overshoot_5v, not measured before either) stops; its cause was not run down beyond the cycle read above.
+
+Sign-off run on bcf715d (CI, doc/runs.md): cold start 15.8-35.6 us at 3.8 V, 10 mA, both carriers and every corner,
+no mode change; hand-over 0.15-0.27 us at 3.8 V with no mode change at any corner; the ss 5.0 V, 14 MHz startup run
+stopped ('timestep too small'); the regulation, eff, load-step and loop rows as in signoff/pending.
