@@ -37,7 +37,10 @@ below the next heading (figures at tt unless stated):
   Open: turn-on lag 1.50 ns at tt (1.0), and with the bias input open the switch turns on at ss -40 C on the 20 mV/ns
   saturated ramp. Two topologies were tried side by side (doc/notes/comparator-turnoff-attempts.md).
 - At 3.8 V, 14 MHz, 20 mA the trim now works: codes settle at 9 / 9 (tt) and 6 / 6 (ff) within 17 cycles; ss still
-  sits at 15. Efficiency 85.0 % (83.8-88.4 % over the corners), reverse charge 3.2 % (2.5-3.6 %).
+  sits at 15. Efficiency 85.0 % (83.8-88.4 % over the corners), reverse charge 3.2 % (2.5-3.6 %). The trim and
+  reverse-charge rows are held at 20 mA; at 0.5 mA (3.8 V, 14 MHz) the codes rest on their upper end stop and the
+  reverse charge is above 5 % at tt, ss and ff, and at ff -40 C (20 mA) both codes settle at 0 with the reverse
+  charge above 5 %: no row holds these, and both are open (signoff/pending: trim_range, reverse_charge).
 - At 5.0 V, 20 mA the whole circuit got worse with the new comparator: the loop settles at a higher vcl, the
   saturated switch's current collapses as AC rises and AC flies to ~9-10 V; tt 5.0 V efficiency 64.5 % with 66 %
   reverse charge, and several 5.0 V runs leave their presets within 50 ns (start check)
@@ -68,16 +71,16 @@ Run: d=$(mktemp -d); git clone -q . $d/main; cp -r ../shared $d/shared; cd $d/ma
 | Output in steady state, highest point over the window | at most 3.399 |  | V |  |  |  | not measured |
 | Efficiency at 20 mA, 3.8 V, 14 MHz | at least 60 | 83.845 | % | ff amp=3.8 fc=14000000.0 iload=0.02 | 83.845 | 88.413 | met on the schematic |
 | Efficiency at 20 mA, 3.8 V, 14 MHz, typical (stretch) | at least 75 | 84.955 | % | tt amp=3.8 fc=14000000.0 iload=0.02 | 84.955 | 84.955 | met on the schematic (stretch) |
-| Reverse charge per cycle over forward charge, after trim, 14 MHz | at most 5 |  | % |  |  |  | not measured |
-| Reverse charge per cycle over forward charge (stretch) | at most 2 |  | % |  |  |  | not measured (stretch) |
-| Carrier cycles from reset until both codes have settled | at most 32 |  | cycles |  |  |  | not measured |
-| Distance of each settled code from its end stops (0 and 15) | at least 1 |  | codes |  |  |  | not measured |
-| Distance of each settled code from its end stops, every mismatch sample | at least 1 |  | codes |  |  |  | not measured |
+| Reverse charge per cycle over forward charge, after trim, 14 MHz, at 20 mA | at most 5 |  | % |  |  |  | not measured |
+| Reverse charge per cycle over forward charge (stretch), at 20 mA | at most 2 |  | % |  |  |  | not measured (stretch) |
+| Carrier cycles from reset until both codes have settled, at 20 mA | at most 32 |  | cycles |  |  |  | not measured |
+| Distance of each settled code from its end stops (0 and 15), at 20 mA | at least 1 |  | codes |  |  |  | not measured |
+| Distance of each settled code from its end stops, every mismatch sample, at 20 mA | at least 1 |  | codes |  |  |  | not measured |
 | Droop after a 1 to 20 mA step in 10 ns | at most 100 | 228.76 | mV | ff amp=3.8 fc=6000000.0 | 42.572 | 228.76 | missed on the schematic |
 | Time after the step until the output is back within 3.3 V +-3 % for good | at most 2 | 2.5002 | us | tt amp=3.8 fc=14000000.0 | 0 | 2.5002 | missed on the schematic |
 | Phase margin from .ac, power stage as its averaged transconductance from transient | at least 45 |  | deg |  |  |  | not measured |
 | Output preset just above the rising threshold at 10 mA: time to active mode | at most 2 | 0.26973 | us | ss amp=3.8 fc=6000000.0 iload=0.01 | 0.15316 | 0.26973 | met on the schematic |
-| Mode changes after the first hand-over | at most 0 | 0 | toggles | tt amp=3.8 fc=6000000.0 iload=0.01 | 0 | 0 | met on the schematic |
+| Mode changes after the first hand-over, at 10 mA | at most 0 | 0 | toggles | tt amp=3.8 fc=6000000.0 iload=0.01 | 0 | 0 | met on the schematic |
 | Body-diode output at 3.8 V and 10 mA, less the detector's rising threshold | at least 0 | 481.25 | mV | tt amp=3.8 fc=14000000.0 iload=0.01 | 481.25 | 530.09 | met on the schematic |
 | Bias within 10 % of its operating current after a slow rail ramp from zero | at most 5 | 0 | us | tt | 0 | 0 | met on the schematic |
 | Current of bias, comparators, error amplifier and detector, 14 MHz, 0.5 mA | at most 450 | 357.55 | uA | tt amp=5.0 fc=14000000.0 iload=0.0005 | 294.2 | 357.55 | met on the schematic |
@@ -110,10 +113,10 @@ Run: d=$(mktemp -d); git clone -q . $d/main; cp -r ../shared $d/shared; cd $d/ma
 | Largest switch gate drive (w - g) with the comparator's bias input open, on the 100 mV/ns triode and 20 mV/ns saturated ramps: the switch stays off | at most 0.2 | 1.3694 | V | ss | 0.018932 | 1.3694 | missed on the schematic |
 | Power stage's mean output current at the bottom of vcl, VOUT held at 3.3 V (R19) | at most 0.2 | -0.18844 | mA | tt amp=5.0 fc=6000000.0 | -0.54927 | -0.18844 | met on the schematic |
 | Power stage's mean output current at the top of vcl, VOUT held at 3.3 V (R19) | at least 25 | 29.775 | mA | tt amp=3.8 fc=14000000.0 | 29.775 | 48.611 | met on the schematic |
-| Hand-over at 5.0 V: largest switch current of the climb over the regulated peak (R16, R22) | at most 2 |  | x |  |  |  | not measured |
-| Hand-over at 5.0 V: highest output after act rises, inside the regulation window (R22) | at most 3.399 |  | V |  |  |  | not measured |
+| Hand-over at 5.0 V: largest switch current of the climb over the regulated peak (R16, R22), at 10 mA | at most 2 |  | x |  |  |  | not measured |
+| Hand-over at 5.0 V: highest output after act rises, inside the regulation window (R22), at 10 mA | at most 3.399 |  | V |  |  |  | not measured |
 | Start from zero stored energy on transistors at 3.8 V, 10 mA: time to 3.2 V (1000: not by 40 us) | at most 40 | 35.556 | us | ss amp=3.8 fc=6000000.0 iload=0.01 | 15.811 | 35.556 | met on the schematic |
-| Start from zero stored energy on transistors: mode changes after act first rises, until 3.2 V | at most 0 | 0 | toggles | tt amp=3.8 fc=6000000.0 iload=0.01 | 0 | 0 | met on the schematic |
+| Start from zero stored energy on transistors: mode changes after act first rises, until 3.2 V, at 10 mA | at most 0 | 0 | toggles | tt amp=3.8 fc=6000000.0 iload=0.01 | 0 | 0 | met on the schematic |
 <!-- end of results -->
 
 ## Set-up
