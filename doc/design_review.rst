@@ -214,8 +214,9 @@ README's results section, unless a block deck is named; "open" items are on sign
        us, startup 6 us).
      - doc/runs.md
      - open: rate measured, 99 CPU-s per simulated us in active operation on a machine ~2.4x slower than for the run
-       before (doc/runs.md); each bench at its definition's floor or where a figure needs more (regulation 4.0 us at 5.0 V, 14 MHz, 20 mA, 4.2-5.0 us at 3.8 V, 20 mA;
-       startup 5.3 us after the release); total 620.3 CPU-minutes (see R17)
+       before (doc/runs.md); each bench at its definition's floor or where a figure needs more (regulation 4.0 us at
+       5.0 V, 14 MHz, 20 mA, 4.2-5.0 us at 3.8 V, 20 mA; startup 5.3 us after the release; coldstart until 3.2 V);
+       total 620.3 CPU-minutes (see R17)
    * - R24
      - A checked start alone turns the ss failure into an error; uic leaves latches at 0 V.
      - critical
