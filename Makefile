@@ -15,7 +15,7 @@ TEMP       ?= $(if $(filter tt,$(CORNER)),27,$(if $(filter ss,$(CORNER)),-40,$(i
 COSIM      := build/cosim/maprex_trim.so
 RTL        := rtl/maprex_trim.sv rtl/maprex_trim_cosim.sv
 
-.PHONY: all setup cosim sim measure test clean layout lvs pex model long-efficiency-sweep long-corner-sweep
+.PHONY: all setup cosim sim measure test clean logic-reset logic-bench flow layout lvs pex model long-efficiency-sweep long-corner-sweep
 
 all: setup cosim
 	@$(MAKE) --no-print-directory sim BENCH=eff CORNER=tt
@@ -77,6 +77,21 @@ test: setup cosim
 	done; \
 	$(PYTHON) tools/runs_table.py build/signoff/maprex "make test, $$(date -u '+%Y-%m-%d %H:%M UTC'), commit $$(git rev-parse --short HEAD 2>/dev/null)" build/runs.md || status=1; \
 	exit $$status
+
+# The trim logic's reset test in Icarus: prints unknown_outputs, the output bits still X or Z after reset.
+logic-reset:
+	@mkdir -p build/logic
+	@iverilog -g2012 -Wall -Wno-timescale -o build/logic/trim_reset.vvp benches/logic/trim_reset_tb.sv rtl/maprex_trim.sv
+	@vvp -n build/logic/trim_reset.vvp
+
+# The trim logic's self-checking bench around the model: prints failures.
+logic-bench: setup
+	@$(PYTHON) tools/logic_bench.py
+
+# The trim logic through the stock OpenROAD flow (sky130hd) in build/flow: violations, slack at the slow and fast
+# Liberty with a 5 % derate, and the routed logic's current at 14 MHz.
+flow:
+	@python3 flow/flow.py
 
 layout lvs pex model long-efficiency-sweep long-corner-sweep:
 	@echo "error: '$@' is not built yet (see signoff/pending: the core's layout, the model and the long sweeps come next)"; exit 2

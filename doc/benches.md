@@ -73,6 +73,41 @@ load, bond wire and load capacitor; the loop is broken at vcl through a 1 MH cho
 and the crossover are read where the loop gain falls through 0 dB. doc/notes/loop-preset-op.md says why vcl is held
 at the preset rather than sought by an integrator.
 
+## Trim logic: reset test and stock flow (reset.unknown_outputs, flow.*)
+
+The reset test (benches/logic/trim_reset_tb.sv) runs rtl/maprex_trim.sv in Icarus from power-up with every input
+X or Z. It asserts act18 with no clock edge, then lets dl_a and dl_b settle from X and Z and run the carrier while
+pol is still unknown, releases act18 with pol unknown for the two edges that the synchronisers hold, steps both
+codes, and asserts act18 once more between edges. After each step it reads both codes, and it prints the number of
+code bits that were ever X or Z (`unknown_outputs`) and the checks at which a code in reset was not 15
+(`reset_code_errors`). The codes must be known without any clock edge, because in passive mode the comparators
+make no decisions.
+
+    mkdir -p build/logic && iverilog -g2012 -Wall -Wno-timescale -o build/logic/trim_reset.vvp \
+      benches/logic/trim_reset_tb.sv rtl/maprex_trim.sv && vvp -n build/logic/trim_reset.vvp
+
+flow/flow.py takes the logic through OpenROAD-flow-scripts on sky130hd (flow/config.mk, flow/constraint.sdc) in
+build/flow, runs KLayout's DRC on the final GDS, simulates the routed netlist with the activity bench and runs
+flow/routed.tcl on the final database. It prints the figures below and exits non-zero, printing none, when a step
+fails, when the constraints leave a path out, or when a pin gets no activity from the VCD.
+
+| figure | from |
+|---|---|
+| violations | markers of the detailed router's DRC report and of KLayout's DRC, antenna nets (check_antennas), signal nets with no wire |
+| setup_slack_slow_ns, hold_slack_slow_ns | ss_n40C_1v60 Liberty, max-RC extraction of the routed layout, derates 0.95 early and 1.05 late |
+| setup_slack_fast_ns, hold_slack_fast_ns | ff_n40C_1v95 Liberty, min-RC extraction, the same derates |
+| logic_ua | report_power at tt_025C_1v80 with nominal extraction and the activity bench's VCD, over 1.8 V |
+
+The SDC times dl_a and dl_b as two 71.4 ns clocks whose falling edges are half a period apart. pol_x counts from
+its own turn-off for setup and from its own turn-on for hold, and each code must reach its DAC 10 ns before its
+own channel's turn-off. The activity bench (benches/logic/trim_activity_tb.sv) closes the loop with a
+zero-current model of each turn-off, so that the codes settle at 9/10 and 8/9 and dither by one, and records 256
+cycles at 14 MHz.
+
+The routed block is 60 x 60 um with 838 um2 of cells (125 instances before fill). Its picture,
+doc/figures/trim_logic_layout.png, is drawn from the final GDS after a flow run by
+`python3 flow/layout_png.py doc/figures/trim_logic_layout.png`.
+
 ## Block decks (benches/blocks/, run by hand with `ngspice -b` from a folder with a .spiceinit)
 
 ### bias_dc
