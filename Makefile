@@ -93,8 +93,13 @@ logic-bench: setup
 flow:
 	@python3 flow/flow.py
 
-layout lvs pex model long-efficiency-sweep long-corner-sweep:
-	@echo "error: '$@' is not built yet (see signoff/pending: the core's layout, the model and the long sweeps come next)"; exit 2
+# The real-number model at one corner: its parameters from the block decks, its cold start and efficiency point,
+# and the transistors' efficiency point beside it (the model bench; figures in build/signoff/model_CORNER).
+model: setup cosim
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --samples 0 --out build/signoff/model_$(CORNER)
+
+layout lvs pex long-efficiency-sweep long-corner-sweep:
+	@echo "error: '$@' is not built yet (see signoff/pending: the core's layout and the long sweeps)"; exit 2
 
 clean:
 	rm -rf build tests/cases/*.raw tests/cases/expected.txt

@@ -61,16 +61,18 @@ README's results section, unless a block deck is named; "open" items are on sign
      - code_a stepped on A's own turn-on: the DAC switched as the comparator decided.
      - major
      - code_a steps on dl_b falling and code_b on dl_a falling (rtl/maprex_trim.sv).
-     - the logic bench around the model (issue of the model); trim rows
-     - done in rtl/maprex_trim.sv; the logic bench around the model comes with the model issue (signoff/pending:
-       logic_bench)
+     - the logic bench around the model (benches/logic/logic_bench.sv, row logic_bench; fault trim_wrap); trim rows
+     - met: every code step checked against a reference on its own clock edge, 0 failures in the bench's four cases
+       (``signoff sim signoff/maprex.toml logic``); a dropped end-stop saturation fails it (fault trim_wrap)
    * - R6
      - The logic clock re-fires after an early turn-off; the reset release is not synchronised.
      - major
      - After turn-off the comparator is locked off until AC_x falls below ~1.5 V; reset released through two flops in
        each clock domain.
-     - turnoff.dl_pulses_min/max at codes 0, 8, 15 (project rows); eff prints dl_pulses_min/max
-     - met: one dl pulse a cycle at codes 0, 8 and 15 at tt, ss and ff (turnoff bench, decisions_per_cycle rows)
+     - turnoff.dl_pulses_min/max at codes 0, 8, 15 (project rows); eff prints dl_pulses_min/max; the logic bench
+       (release after two edges of each code's clock) and the Icarus reset test (row logic_reset)
+     - met: one dl pulse a cycle at codes 0, 8 and 15 at tt, ss and ff (turnoff bench, decisions_per_cycle rows);
+       the release checked on every reset of the logic bench; no unknown output after reset (reset test)
    * - R7
      - Two poles below crossover (output capacitor, high-impedance vcl with the clamp's gate load): phase margin <=
        0.

@@ -58,6 +58,16 @@ below the next heading (figures at tt unless stated):
   (doc/runs.md), wall time 5662 s on 8 cores; the cold start's six runs took 80 of them. The machine ran ~2.4x
   slower than for the run before (regulation bench 6904 against 2857 CPU-s on d31ebed); one regulation run (tt,
   3.8 V, 14 MHz, 20 mA) took 292 CPU-s on d31ebed and 297 on bcf715d, run side by side after this CI run.
+- Model and logic: the real-number model (model/, doc/model.md) takes every block parameter from block decks at the
+  run's corner. At tt, ss and ff it starts from zero stored energy to 3.2 V in 10.7, 12.5 and 8.8 us and agrees with
+  the transistors' efficiency at 14 MHz, 20 mA, 3.8 V within 1.02, 1.69 and 1.01 points (`signoff sim
+  signoff/maprex.toml model --corner tt`, ss and ff, before the sign-off run named below). It cold-starts faster than the transistors (15.8-35.6 us), since it has
+  no bias start-up or detector delay, and settles its codes lower (3 against 9 at tt). The trim logic passes its
+  self-checking bench around the model (4 cases, 0 failures), its Icarus reset test (no unknown output) and the stock
+  OpenROAD flow on sky130hd: routed with no violation, worst slack 0.148 ns (hold, fast Liberty, 5 % derate), 16.1 uA
+  at 14 MHz (`signoff sim signoff/maprex.toml flow`). Planted faults: a code that wraps at its end stop
+  (logic bench), code_a's asynchronous reset dropped (reset test), and the DAC's MSB mirror at half its fingers
+  (the model's advance at code 15, 134 against 175 mV at tt).
 - Everything open is in signoff/pending with its best figure; the review table is doc/design_review.rst.
 
 ## Results of the last sign-off run
@@ -139,14 +149,19 @@ into .venv/. `make cosim` builds the trim logic into build/cosim/maprex_trim.so 
 | `make measure RAW=...` | tools/measure.py on any raw file of a whole-circuit bench |
 | `make test` | pytest on tests/, then `signoff run` on each configuration in signoff/ |
 | `make cosim`, `make setup`, `make clean` | the trim logic for d_cosim; the Python packages; remove build products |
-| `make layout lvs pex model long-efficiency-sweep long-corner-sweep` | not built yet; they stop with an error (see signoff/pending) |
+| `make model [CORNER=...]` | the model bench at one corner: parameters from the block decks, the model's cold start and efficiency, the transistors' efficiency point |
+| `make logic-bench`, `make logic-reset`, `make flow` | the trim logic's bench around the model, its Icarus reset test, its run through the stock OpenROAD flow (sky130hd) |
+| `make layout lvs pex long-efficiency-sweep long-corner-sweep` | not built yet; they stop with an error (see signoff/pending) |
 
 An unknown bench or corner, or a missing or truncated raw file, stops with an error that names what exists.
 
 Benches (benches/, plain ngspice decks; their figures are defined in the specification, section 3, and the
 project's own rows in signoff/maprex.toml): regulation, eff, load_step, loop, startup, passive, bias_start, and the
 project's turnoff (the comparator, driver and switch on a ramp), stage (the power stage's current at the two ends
-of vcl) and coldstart (the whole circuit from zero stored energy until VLOAD reaches 3.2 V). doc/benches.md says what each deck does and how the whole-circuit benches are preset; doc/blocks.md how
+of vcl) and coldstart (the whole circuit from zero stored energy until VLOAD reaches 3.2 V). The model bench is a
+command, tools/model_bench.py: at each corner it extracts the real-number model's parameters from the block decks in
+benches/model/ (model/extract.py), runs the model's cold start and efficiency point, and compares that efficiency with
+the eff deck's on transistors. doc/benches.md says what each deck does and how the whole-circuit benches are preset; doc/blocks.md how
 each block works. Block decks used while designing are in benches/blocks/ (they load the kit themselves and are run
 by hand with `ngspice -b`). doc/runs.md gives the runs, simulated microseconds and CPU seconds of each bench in the
 last sign-off run (tools/runs_table.py; `make test` writes build/runs.md for its own run).
@@ -161,7 +176,8 @@ failed is listed in signoff/pending with its reason; SIGNOFF FAIL or ERROR fails
 
 ## Layout of the repository
 
-analog/ (one block a file, the core and the top), rtl/ (trim logic and its d_cosim wrapper), benches/, tools/
-(measure.py, runs_table.py, readme_table.py, cpu_seconds.sh), tests/ (pytest; tests/cases/ is written by
+analog/ (one block a file, the core and the top), rtl/ (trim logic and its d_cosim wrapper), benches/ (benches/model/:
+the model's block decks), model/ (the real-number model and its parameter extraction), tools/ (measure.py,
+model_bench.py, runs_table.py, readme_table.py, cpu_seconds.sh), tests/ (pytest; tests/cases/ is written by
 tests/gen_cases.py; tests/faults/ the planted faults), signoff/, doc/ (design_review.rst, the one review table;
 blocks.md, benches.md; notes/ of design failures; runs.md), runs/ (records of long sweeps).

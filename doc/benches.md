@@ -151,3 +151,62 @@ on its triode (3.8 V) and saturated (5.0 V) on-level, and the turn-on lag on the
 which a 20 nH coil carries the current on after turn-off (dl pulses per cycle, pol against the coil current's sign,
 the comparator's current) at 3.8 V triode and 5.0 V saturated; and the 100 mV/ns triode and 20 mV/ns saturated ramps once more with the
 comparator's bias input open, where the gate must stay at its well (open_bias_off: the largest w - g).
+
+## model (model.coldstart_us, model.eff_error_pts)
+
+A command bench, tools/model_bench.py. At each corner it extracts the real-number model's parameters from block
+decks (model/extract.py and benches/model/*.sp), runs the model's cold start at 6 and 14 MHz (3.8 V, 10 mA, 60 us
+at most) and its efficiency point (14 MHz, 20 mA, 3.8 V), and runs benches/eff.sp on transistors at the same
+point. coldstart_us is the worse of the two cold starts and eff_error_pts the distance between the two
+efficiencies. Every extracted parameter is printed as a figure too, in the units of its name (cmp_lsb_mv, qg_p_pc
+and so on), with the model's code_margin and the CPU seconds of each part.
+
+Benches share no results, so the transistor efficiency point is run here again. It starts first and runs beside the
+extraction, so that no more than two simulations run at once. Every ngspice run leaves run.sp, run.log and its
+.spiceinit in a folder of its own under the bench's work folder, and each deck ends with `cpu_s`, so
+tools/runs_table.py counts the bench's runs with the others. A run.sp is the corner's header (kit models,
+temperature, options and parameters), the comparator from $SIGNOFF_NETLIST, the other blocks from analog/, the deck
+with its includes read in, and the corner's parameters again at the end, as signoff builds its own runs. A planted
+fault in the comparator therefore reaches cmp_lsb: with the MSB of the DAC at 6 of its 8 fingers, the extracted
+cmp_lsb fell from 11.5 to 10.2 mV at tt.
+
+The bench fails, with the step named, when a deck reports an error or a measure that it does not expect to fail,
+when an operating point in a block deck only converges by ngspice's transient fallback, when an analysis runs at
+another temperature than the corner's, when a figure is missing or is no number, when a fit has the wrong sign,
+and when the model is missing, does not build or stops with $fatal.
+
+| Parameter | Deck | How it is measured | tt |
+|---|---|---|---|
+| ron_p | bridge | switch A at Vsg 3.3 V with 30 mV across it | 1.346 ohm |
+| ron_n | bridge | low side A at Vgs 3.3 V with 30 mV across it | 0.435 ohm |
+| vtn | bridge | line through the low side's conductance at Vgs 1.2, 1.9, 2.6 and 3.3 V, where it crosses zero | 0.41 V |
+| dio_is, dio_n | bridge | line through log(I) of the passive path at 8, 16, 32 and 64 mA, VOUT at 1.5 V | 2.7 mA, 15.4 |
+| sub_is, sub_n | bridge | line through log(I) of the current drawn out of AC1 below ground at 8, 16, 32 and 64 mA, the other node at ground | 4.4 uA, 3.2 |
+| cac | bridge | charge into AC1 as it swings from 0 to 3.3 V in 10 ns, the other node low | 14.2 pF |
+| cdec | passives | the decap's instance line from analog/maprex.spice, .ac at 1 MHz | 0.909 nF |
+| qg_p | gate | charge from VOUT and the well over the third of three 14 MHz gate cycles, vcl at the eff bench's preset | 43.1 pC |
+| ilim_k, ilim_vt | limit | square law through the switch current with 1.5 V across it at vcl 0.9-2.1 V, the points within 10-150 mA | 41.7 mA/V2, 0.24 V |
+| t_on, t_off | turnoff | ton_ns and toff_ns_100_tri of the project's turnoff bench | 1.50 ns, 0.86 ns |
+| cmp_off0, cmp_lsb | turnoff | adv0_mv, and (adv15_mv - adv0_mv)/15 | 1.6 mV, 11.5 mV |
+| div, ea_gm | erramp | VOUT swept across 3.3 V with vcl held at 1.3 V, gm referred to the divided input | 0.3636, 70.7 uS |
+| ea_rout | erramp | vcl held at 1.2 and 1.4 V at the balance | 117 Mohm |
+| ea_cc, ea_rz | passives | the instance lines XCC and XRZ from analog/erramp.spice | 20.1 pF, 269.5 kohm |
+| ea_cvcl | erramp | imaginary part of the admittance of vcl at 20 MHz, both on-levels' replicas on it | 102 fF |
+| ea_tss | erramp | 63 % of the target's relaxation from the tap to vref after en rises, VOUT at det_rise | 3.88 us |
+| vcl_hold, vcl_max | erramp | vcl with en low at det_rise, and with VOUT 0.1 V below the balance | 1.58 V, 2.70 V |
+| det_rise, det_fall | control | act crossing half of VOUT on a 33 mV/us ramp up and down, as detector_ramp | 2.306 V, 2.094 V |
+| iq | control, turnoff | bias, detector and error amplifier at 3.3 V (48 uA) plus twice icmp_ua (128 uA) | 305 uA |
+
+Several of these are effective values for the model's equations rather than device figures, and the reasons are
+in doc/notes (model-*.md). The low side's conductance bends over with gate voltage, so the line through
+1.2-3.3 V crosses zero at 0.41 V while the tangent at its steepest point gives 0.84 V. The passive path is no
+diode. Current enters the well through the well selector XS1A as much as through the drain-well junction and
+reaches VOUT through the tie, so with VOUT at 1.5 V it drops 0.49 V at 8 mA and 1.30 V at 64 mA, and the fit over
+the currents of the passive climb gives n of about 15. In active mode the tie is off and this path carries no current to VOUT. The
+gate drive's draw per cycle is mostly the on-level's own current and grows steeply with vcl (35 pC at vcl 2.3 V,
+61 pC at full drive, tt), so it is taken at the operating point of the efficiency bench. There the whole circuit
+drew 37 pC per switch and cycle from VOUT and the well at tt. cac counts the bridge alone, without the comparator's
+input.
+
+CPU at tt: the extraction 40 s (33 s of it the turnoff deck), the transistor efficiency point 90 s; ss and ff take
+about the same. The model adds what its own runs take in Icarus.
