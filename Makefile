@@ -15,7 +15,7 @@ TEMP       ?= $(if $(filter tt,$(CORNER)),27,$(if $(filter ss,$(CORNER)),-40,$(i
 COSIM      := build/cosim/maprex_trim.so
 RTL        := rtl/maprex_trim.sv rtl/maprex_trim_cosim.sv
 
-.PHONY: all setup cosim sim measure test clean logic-reset logic-bench flow layout lvs pex model long-efficiency-sweep long-corner-sweep
+.PHONY: all setup cosim sim measure test clean logic-reset logic-bench flow model long-efficiency-sweep long-corner-sweep layout lvs pex
 
 all: setup cosim
 	@$(MAKE) --no-print-directory sim BENCH=eff CORNER=tt
@@ -98,8 +98,18 @@ flow:
 model: setup cosim
 	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --samples 0 --out build/signoff/model_$(CORNER)
 
-layout lvs pex long-efficiency-sweep long-corner-sweep:
-	@echo "error: '$@' is not built yet (see signoff/pending: the core's layout and the long sweeps)"; exit 2
+# The model's efficiency against load, amplitude and held code at 6 and 14 MHz and every corner, its parameters from
+# the model bench at that corner; recorded in runs/long-efficiency-sweep/ (points that did not settle too).
+long-efficiency-sweep: setup cosim
+	$(PYTHON) tools/efficiency_sweep.py
+
+# Every transistor bench at ss 105 C and ff -40 C (the other ends of the temperature range), recorded in
+# runs/long-corner-sweep/ with the rows missed.
+long-corner-sweep: setup cosim
+	$(PYTHON) tools/corner_sweep.py
+
+layout lvs pex:
+	@echo "error: '$@' is not built yet (see signoff/pending: the core's layout)"; exit 2
 
 clean:
 	rm -rf build tests/cases/*.raw tests/cases/expected.txt

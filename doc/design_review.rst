@@ -2,7 +2,8 @@ Maprex design review table
 ==========================
 
 The project's one review table: every finding of the design reviews (R1-R13 on the plan, R14-R19 on the first
-cut, R20-R24 on the revised plan), the four cases of the second review of the plan, and the cold start found by
+cut, R20-R24 on the revised plan, and R36 of the review of the landed work; its R25-R35 and R37 have no row
+yet), the four cases of the second review of the plan, and the cold start found by
 the project's own runs. Each row gives the failing
 case, its severity, the fix, the test or run that covers it and its status. Severity: *critical* = a locked row
 cannot be met or measured until it is fixed; *major* = a locked row is at risk at some corner or condition;
@@ -105,8 +106,8 @@ README's results section, unless a block deck is named; "open" items are on sign
      - major
      - Preset starts, simulated time per bench at the definitions' floors, CPU measured per run.
      - doc/runs.md from the sign-off run; CI wall time in the closing note
-     - open: see R17 and R23 (doc/runs.md: 620.3 CPU-minutes, wall time 5662 s on 8 cores, on a machine ~2.4x slower
-       than for the 210.2 CPU-minutes of the run before)
+     - open: see R17 and R23 (doc/runs.md: 211.1 CPU-minutes, wall time 2103 s on 8 cores, with the model, logic and
+       flow benches)
    * - R11
      - On mode and well changes AC can pass 5.5 V, the gate rating of the opposite low-side NMOS.
      - major
@@ -164,9 +165,9 @@ README's results section, unless a block deck is named; "open" items are on sign
      - Lean comparator (62 transistors against 125), preset starts, windows no longer than defined, a CPU figure
        printed by every deck, doc/runs.md generated from the sign-off run.
      - doc/runs.md; the closing note's CPU total
-     - open: 620.3 CPU-minutes of ngspice for make test against 100 (doc/runs.md), 99 CPU-s per simulated us in active
-       operation, wall time 5662 s on 8 cores; the machine ran ~2.4x slower than for the run before (210.2 CPU-minutes,
-       38 CPU-s per us), and the cold start adds 80 CPU-minutes (signoff/pending: ci_budget)
+     - open: 211.1 CPU-minutes of ngspice for make test against 100 (doc/runs.md), 29.5 CPU-s per simulated us in
+       active operation, wall time 2103 s on 8 cores; the cold start takes 33 of them and the model bench with its
+       fault's rerun 15.5 (signoff/pending: ci_budget)
    * - R18
      - The operating point at ss failed and every ss run began with VOUT at 0.41 V.
      - critical
@@ -215,10 +216,9 @@ README's results section, unless a block deck is named; "open" items are on sign
      - Rate measured on the revised circuit; each bench at its floor (regulation 3.2 us, eff 3.0 us, load_step 2.9
        us, startup 6 us).
      - doc/runs.md
-     - open: rate measured, 99 CPU-s per simulated us in active operation on a machine ~2.4x slower than for the run
-       before (doc/runs.md); each bench at its definition's floor or where a figure needs more (regulation 4.0 us at
+     - open: rate measured, 29.5 CPU-s per simulated us in active operation (doc/runs.md); each bench at its definition's floor or where a figure needs more (regulation 4.0 us at
        5.0 V, 14 MHz, 20 mA, 4.2-5.0 us at 3.8 V, 20 mA; startup 5.3 us after the release; coldstart until 3.2 V);
-       total 620.3 CPU-minutes (see R17)
+       total 211.1 CPU-minutes (see R17)
    * - R24
      - A checked start alone turns the ss failure into an error; uic leaves latches at 0 V.
      - critical
@@ -226,6 +226,17 @@ README's results section, unless a block deck is named; "open" items are on sign
      - measure.py start check and its test cases
      - fixed: start checked at 0 and 50 ns (VOUT, vcl, gates) with test cases; no uic in the whole-circuit benches;
        the startup bench runs one transient (d_cosim is inert in a second one)
+   * - R36
+     - The model bench needs its own transistor eff point at each corner, and a DAC-mirror slip seen by both the
+       model's parameters and the transistor run may not move eff_error_pts.
+     - minor
+     - The model bench's ngspice runs leave run.sp and run.log, so doc/runs.md counts them; the DAC fault (the MSB's
+       mirror row at half its fingers) is aimed at the model's own advance at code 15 (project row
+       model_advance_range), which the bench prints with the extracted advance per code.
+     - faults check (dac_msb_mirror); doc/runs.md
+     - met: the fault moves the model's advance at code 15 from 174.6 to 134.4 mV at tt and fails the row; the model
+       bench and the fault's rerun cost 15.5 CPU-minutes (sign-off run named in the README). The core is not drawn,
+       so the model's parameters come from schematics
    * - case 1
      - Cold start from zero energy at ss -40 C: a gate left low could discharge VOUT into the coil.
      - major

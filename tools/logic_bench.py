@@ -1,10 +1,7 @@
 #!/usr/bin/env python3
-"""Builds the trim logic's bench around the model in Icarus, runs its cases and prints "failures = N".
+"""The trim logic's bench around the model in Icarus: its cases, and "failures = N".
 
     logic_bench.py [--params FILE] [--out DIR] [--vcd]
-
-Each case is one run of benches/logic/logic_bench.sv with the model's parameters from FILE (one plusarg a line)
-and the case's conditions. A case that cannot be built or run, or prints no result, is an error (exit 1).
 """
 
 import argparse

@@ -16,10 +16,11 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+INPUTS = "tt test inputs"
 COLUMNS = ("sweep", "code_a", "amp_v", "iload_ma", "fc_hz", "qf_pc", "qr_pc", "eff_pct", "status")
 
 
-def read_sweep(path):
+def read_sweep(path, skip_unsettled=False):
     path = pathlib.Path(path)
     if not path.is_file():
         sys.exit(f"model_plots.py: no table {path}")
@@ -28,12 +29,16 @@ def read_sweep(path):
     if not rows or any(c not in rows[0] for c in COLUMNS):
         sys.exit(f"model_plots.py: {path} is not a sweep table of model_run (columns {', '.join(COLUMNS)})")
     for row in rows:
-        if row["status"] != "ok":
+        if row["status"] != "ok" and skip_unsettled:
+            print(f"model_plots.py: {path}: left out: {row['sweep']} code {row['code_a']} {row['amp_v']} V "
+                  f"{row['iload_ma']} mA ({row['status']})")
+        elif row["status"] != "ok":
             sys.exit(f"model_plots.py: {path}: the point {row['sweep']} code {row['code_a']} {row['amp_v']} V "
                      f"{row['iload_ma']} mA did not settle ({row['status']})")
     sweeps = {}
     for row in rows:
-        sweeps.setdefault(row["sweep"], []).append(row)
+        if row["status"] == "ok":
+            sweeps.setdefault(row["sweep"], []).append(row)
     for name in ("code", "amp", "load"):
         if name not in sweeps:
             sys.exit(f"model_plots.py: {path} has no '{name}' rows")
@@ -56,7 +61,7 @@ def plot_load(tables, out):
     amp = float(tables[0][1]["load"][0]["amp_v"])
     ax.set_xlabel("load current (mA)")
     ax.set_ylabel("efficiency (%)")
-    ax.set_title(f"Model: efficiency against load, {amp:g} V, tt test inputs")
+    ax.set_title(f"Model: efficiency against load, {amp:g} V, {INPUTS}")
     ax.grid(True, which="both", alpha=0.4)
     ax.legend()
     fig.tight_layout()
@@ -72,7 +77,7 @@ def plot_amp(tables, out):
     load = float(tables[0][1]["amp"][0]["iload_ma"])
     ax.set_xlabel("coil amplitude, open-circuit peak (V)")
     ax.set_ylabel("efficiency (%)")
-    ax.set_title(f"Model: efficiency against amplitude, {load:g} mA, tt test inputs")
+    ax.set_title(f"Model: efficiency against amplitude, {load:g} mA, {INPUTS}")
     ax.grid(True, alpha=0.4)
     ax.legend()
     fig.tight_layout()
@@ -90,7 +95,7 @@ def plot_code(tables, out):
         bottom.plot(code, column(rows, "eff_pct"), "o-", color=line.get_color(), label=label(fc))
     row = tables[0][1]["code"][0]
     top.set_ylabel("charge per switch cycle (pC)")
-    top.set_title(f"Model: codes held, {float(row['amp_v']):g} V, {float(row['iload_ma']):g} mA, tt test inputs")
+    top.set_title(f"Model: codes held, {float(row['amp_v']):g} V, {float(row['iload_ma']):g} mA, {INPUTS}")
     top.grid(True, alpha=0.4)
     top.legend(fontsize=8)
     bottom.set_xlabel("turn-off code (both channels)")
@@ -139,17 +144,21 @@ def plot_wave(wave_path, raw_path, out):
 
 
 def main(argv=None):
+    global INPUTS
     parser = argparse.ArgumentParser()
     parser.add_argument("tables", nargs="+")
     parser.add_argument("--out", required=True)
     parser.add_argument("--wave")
     parser.add_argument("--raw")
+    parser.add_argument("--inputs", default="tt test inputs", help="what the model's parameters were, for the titles")
+    parser.add_argument("--skip-unsettled", action="store_true", help="plot the settled points and name the others")
     args = parser.parse_args(argv)
+    INPUTS = args.inputs
     if bool(args.wave) != bool(args.raw):
         sys.exit("model_plots.py: --wave and --raw go together")
     out = pathlib.Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
-    tables = sorted((read_sweep(p) for p in args.tables), key=lambda item: item[0])
+    tables = sorted((read_sweep(p, args.skip_unsettled) for p in args.tables), key=lambda item: item[0])
     plot_load(tables, out)
     plot_amp(tables, out)
     plot_code(tables, out)

@@ -25,8 +25,10 @@ def runs(folder):
     for log in sorted(pathlib.Path(folder).rglob("run.log")):
         if not (log.parent / "run.sp").is_file():   # signoff's own log of a fault's rerun, not an ngspice run
             continue
-        rel = log.relative_to(folder).parts
-        group, point = "/".join(rel[:-2]) or ".", rel[-2]
+        rel = log.relative_to(folder).parts[:-1]
+        # a bench's runs are the folders under spec/BENCH, and a command bench nests its own below its corner's
+        cut = rel.index("spec") + 2 if "spec" in rel[:-1] else len(rel) - 1
+        group, point = "/".join(rel[:cut]) or ".", "/".join(rel[cut:])
         text = log.read_text(errors="replace")
         last = lambda pattern: float(pattern.findall(text)[-1]) if pattern.findall(text) else None  # noqa: E731
         yield group, point, last(CPU_S), last(SIM_US)

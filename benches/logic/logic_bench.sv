@@ -1,8 +1,4 @@
-// Self-checking bench of the trim logic around the real-number model.
-//
-// The plant (model/maprex_model.sv) makes dl_a, dl_b, pol_a and pol_b from its own tank and switches, and the
-// trim logic (rtl/maprex_trim.sv) closes the loop through code_a and code_b. A reference of the intended
-// behaviour predicts every code from the same edges and polarities, and each disagreement is a failure.
+// Self-checking bench of the trim logic around the real-number model
 `timescale 1ps / 1fs
 
 module logic_bench;
@@ -34,8 +30,8 @@ module logic_bench;
         if (failures <= 20) $display("FAIL at %0.3f us: %s", $realtime / 1e6, what);
     endtask
 
-    // Reference: reset to 15 at once; two edges of the code's own clock release it; then one saturating step
-    // an edge, down when the switch turned off early (pol 1), up when late.
+    // Reference: reset to 15 at once, released after two edges of the code's own clock, then one saturating step an
+    // edge, down when the switch turned off early (pol 1) and up when late. Each disagreement is a failure.
     function automatic logic [3:0] next_code(input logic [3:0] code, input logic early);
         if (early) return (code == 4'd0) ? 4'd0 : code - 4'd1;
         return (code == 4'd15) ? 4'd15 : code + 4'd1;

@@ -61,7 +61,7 @@ Ports: ac1 ac2 (coil), vout, gnd, ga gb (high-side gates from the drivers), wa w
   on-level A on switch A's well; channel B likewise on AC2. The control blocks run from vctl, the drivers and
   on-levels from VOUT (vout_d) and from their switch's well. inpa/inpb and inna/innb are ports of their own so that
   the top level can probe the current entering the comparators there.
-- wires: estimated loads until the core is drawn and extracted (the layout issue).
+- wires: estimated loads until the core is drawn and extracted.
 
 ## logic_cosim (analog/logic_cosim.spice)
 

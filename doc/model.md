@@ -169,13 +169,18 @@ settle at 0, the lower end stop.
 The step is small enough. At 3.8 V, 14 MHz and 20 mA, 200, 400 and 800 steps a period give 87.88, 87.93 and
 88.12 % and leave 0.36, 0.22 and 0.18 mW in loss_rest.
 
-The sweep tables come from +case=sweep at +fc=14e6 and +fc=6e6 with +amp=3.8 +iload=20e-3
-+csv=build/model/sweep_14.csv (sweep_6.csv), and the waveform from the 14 MHz, 3.8 V, 20 mA eff case with
-+wave=build/model/wave_14_38.csv. With the transistor run named in the next section, the figures were drawn by
+The figures below come from +case=sweep at +fc=14e6 and +fc=6e6 with +amp=3.8 +iload=20e-3 +tstop=40e-6, and the
+waveform from the 14 MHz, 3.8 V, 20 mA eff case with +wave=, all with the parameters that the model bench extracted
+at tt in the sign-off run on commit 7c92602 (its build/signoff/maprex/spec/model/tt/model_params.args), drawn by
 
-    .venv/bin/python tools/model_plots.py --out doc/figures build/model/sweep_14.csv build/model/sweep_6.csv \
-        --wave build/model/wave_14_38.csv \
-        --raw build/signoff/model_ref_eff/spec/eff/tt_amp_3.8_fc_14000000.0_iload_0.02/eff.raw
+    .venv/bin/python tools/model_plots.py --out doc/figures --inputs "tt, extracted" --skip-unsettled \
+        build/model_plots/sweep40_14e6.csv build/model_plots/sweep40_6e6.csv \
+        --wave build/model_plots/wave_14.csv --raw <that run>/spec/eff/tt_amp_3.8_fc_14000000.0_iload_0.02/eff.raw
+
+At 6 MHz every point settled. At 14 MHz six did not within 40 us and are left out of the plots: the held codes 11,
+12, 14 and 15, and 4.0 and 4.2 V in the amplitude sweep, where one channel's code stays at 15 while the other
+settles (codes 6 / 15 after 40 us at 4.0 V). The 14 MHz load curve also dips at 2 mA (22.9 % against 35.7 % at
+1 mA). Neither has been run down yet. The table in the previous section is from the hand-estimated inputs.
 
 ![Efficiency against load](figures/model_eff_load.png)
 
@@ -191,9 +196,10 @@ transistors' 84.96 %, 1.02 points apart, and starts from zero stored energy to 3
 and 14 MHz). The extracted passive path is no junction (n of about 15, doc/notes/model-passive-path-not-a-diode.md),
 and the first cut let it conduct in active mode too, where it took 11 mW and the efficiency fell to 69 %. The wells
 leave no such path in active mode, so the model now drops it there, and the low side's substrate path below ground
-has its own law (sub_is, sub_n). The rest of this section and the figures above were made with the hand-estimated
-inputs before that change. With those inputs it moved the 14 MHz, 3.8 V efficiency from 87.93 to 87.93 % (no other
-case was rerun).
+has its own law (sub_is, sub_n). In the sign-off run on commit 7c92602 the same figures were 10.7 / 12.5 / 8.8 us
+and 1.02 / 1.69 / 1.01 points at tt / ss / ff. The power split below was made with the hand-estimated inputs before
+that change, which moved their 14 MHz, 3.8 V efficiency from 87.93 to 87.93 % (no other case was rerun). The
+figure below it is drawn with the extracted tt inputs, as the ones above.
 
 At 3.8 V, 14 MHz, 20 mA and tt the eff bench reads 84.96 % on the whole circuit, with codes 9 / 9 and 3.18 %
 reverse charge (`signoff sim signoff/maprex.toml eff --corner tt --at amp=3.8 --at fc=14e6 --at iload=20e-3
