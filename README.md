@@ -69,8 +69,8 @@ below the next heading (figures at tt unless stated):
   (the model's advance at code 15, 134 against 175 mV at tt).
 - Long sweeps (make targets, recorded in runs/): the model's efficiency against load, amplitude and held code at
   every corner (16 of 180 points do not settle within 40 us, all at 14 MHz), and every transistor bench at ss 105 C
-  and ff -40 C. At ff -40 C the operating point of the preset whole-circuit runs fails (VOUT at 0 V at t = 0), so
-  most whole-circuit rows have no value there; at ss 105 C the misses are those open at the locked corners.
+  and ff -40 C. At ff -40 C most preset whole-circuit runs lose their operating point (VOUT at 0 V at t = 0: regulation
+  at 4 of 8 conditions, eff, load_step), so most whole-circuit rows have no value there; at ss 105 C the misses are those open at the locked corners.
 - The datasheet (doc/datasheet.md) gives every row's least, typical and greatest value from the sign-off run named
   below. Everything open is in signoff/pending with its best figure; the review table is doc/design_review.rst.
 
