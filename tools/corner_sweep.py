@@ -5,7 +5,6 @@
 """
 
 import argparse
-import datetime
 import os
 import pathlib
 import re
@@ -14,6 +13,9 @@ import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+
+from efficiency_sweep import now, revision  # noqa: E402
 BENCHES = ("regulation", "eff", "load_step", "loop", "startup", "coldstart", "passive", "bias_start", "turnoff",
            "model")
 CORNERS = (("ss", 105), ("ff", -40))
@@ -38,12 +40,7 @@ def main(argv=None):
 
     out = ROOT / args.out
     out.mkdir(parents=True, exist_ok=True)
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                            text=True).stdout.strip() or "unknown"
-    if subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True,
-                      text=True).stdout.strip():
-        commit += " with uncommitted changes"
-    started = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    commit, started = revision(), now()
     summary = []
     missed_total = 0
     for corner, temp in CORNERS:

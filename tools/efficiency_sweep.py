@@ -25,6 +25,20 @@ def run(command, log):
     return done.stdout
 
 
+def revision():
+    """The checkout's commit, and whether tracked files differ from it, for a record's run line."""
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                            text=True).stdout.strip() or "unknown"
+    if subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True,
+                      text=True).stdout.strip():
+        commit += " with uncommitted changes"
+    return commit
+
+
+def now():
+    return datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+
+
 def corner_params(corner, work):
     out = work / f"model_{corner}"
     run(["signoff", "sim", "signoff/maprex.toml", "model", "--corner", corner, "--samples", "0", "--out", str(out)],
@@ -66,12 +80,7 @@ def main(argv=None):
     work.mkdir(parents=True, exist_ok=True)
     vvp = work / "model_run.vvp"
     run(["iverilog", "-g2012", "-o", str(vvp), *SOURCES], work / "iverilog.log")
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                            text=True).stdout.strip() or "unknown"
-    if subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True,
-                      text=True).stdout.strip():
-        commit += " with uncommitted changes"
-    started = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    commit, started = revision(), now()
 
     lines = []
     failures = 0
