@@ -36,6 +36,15 @@ def test_datasheet_row_spans_every_corner_in_both_orders(tmp_path):
     assert "| 83.8 | 85 | 88.4 |" in datasheet.table(datasheet.read_values(reordered), ROWS)
 
 
+def test_datasheet_names_the_one_load_of_a_row(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\nreverse_charge,tt amp=3.8,3.2,%,schematic\n")
+    rows = datasheet.rows_of()
+    table = datasheet.table(datasheet.read_values(path), {name: rows[name] for name in ("reverse_charge", "efficiency")})
+    assert "| Reverse charge per cycle over forward charge, after trim, 14 MHz, at 20 mA | <= 5 | 3.2 |" in table
+    assert "| Efficiency at 20 mA, 3.8 V, 14 MHz | >= 60 |" in table
+
+
 def test_datasheet_refuses_a_garbled_table(tmp_path):
     path = tmp_path / "values.csv"
     path.write_text(VALUES.replace("85.0", "eighty"))

@@ -60,16 +60,16 @@ Run: the sign-off run in .ci/run on a clean clone of 7c92602, 2026-12-22 00:03-0
 | Output in steady state, highest point over the window | <= 3.399 | 3.298 | 3.3 to 3.31 | 3.31 | V | schematic, 18 of 24 runs gave a value |
 | Efficiency at 20 mA, 3.8 V, 14 MHz | >= 60 | 83.84 | 84.96 | 88.41 | % | schematic |
 | Efficiency at 20 mA, 3.8 V, 14 MHz, typical (stretch) | >= 75 (stretch) | 84.96 | 84.96 | 84.96 | % | schematic |
-| Reverse charge per cycle over forward charge, after trim, 14 MHz | <= 5 | 2.463 | 3.175 to 66.4 | 66.4 | % | schematic, 4 of 6 runs gave a value |
-| Reverse charge per cycle over forward charge (stretch) | <= 2 (stretch) | 2.463 | 3.175 to 66.4 | 66.4 | % | schematic, 4 of 6 runs gave a value |
-| Carrier cycles from reset until both codes have settled | <= 32 | 0 | 0 to 17 | 17 | cycles | schematic, 4 of 6 runs gave a value |
-| Distance of each settled code from its end stops (0 and 15) | >= 1 | 0 | 0 to 5 | 5 | codes | schematic, 4 of 6 runs gave a value |
-| Distance of each settled code from its end stops, every mismatch sample | >= 1 | 0 | 0 to 6 | 6 | codes | schematic, 14 of 16 runs gave a value |
+| Reverse charge per cycle over forward charge, after trim, 14 MHz, at 20 mA | <= 5 | 2.463 | 3.175 to 66.4 | 66.4 | % | schematic, 4 of 6 runs gave a value |
+| Reverse charge per cycle over forward charge (stretch), at 20 mA | <= 2 (stretch) | 2.463 | 3.175 to 66.4 | 66.4 | % | schematic, 4 of 6 runs gave a value |
+| Carrier cycles from reset until both codes have settled, at 20 mA | <= 32 | 0 | 0 to 17 | 17 | cycles | schematic, 4 of 6 runs gave a value |
+| Distance of each settled code from its end stops (0 and 15), at 20 mA | >= 1 | 0 | 0 to 5 | 5 | codes | schematic, 4 of 6 runs gave a value |
+| Distance of each settled code from its end stops, every mismatch sample, at 20 mA | >= 1 | 0 | 0 to 6 | 6 | codes | schematic, 14 of 16 runs gave a value |
 | Droop after a 1 to 20 mA step in 10 ns | <= 100 | 42.57 | 53.32 to 178.6 | 228.8 | mV | schematic |
 | Time after the step until the output is back within 3.3 V +-3 % for good | <= 2 | 0 | 0 to 2.5 | 2.5 | us | schematic |
 | Phase margin from .ac, power stage as its averaged transconductance from transient | >= 45 | 58.53 | 70.18 to 77.89 | 97.83 | deg | schematic, 22 of 24 runs gave a value |
 | Output preset just above the rising threshold at 10 mA: time to active mode | <= 2 | 0.1532 | 0.1532 to 0.1875 | 0.2697 | us | schematic |
-| Mode changes after the first hand-over | <= 0 | 0 | 0 | 0 | toggles | schematic |
+| Mode changes after the first hand-over, at 10 mA | <= 0 | 0 | 0 | 0 | toggles | schematic |
 | Body-diode output at 3.8 V and 10 mA, less the detector's rising threshold | >= 0 | 481.2 | 481.2 to 502.8 | 530.1 | mV | schematic |
 | Bias within 10 % of its operating current after a slow rail ramp from zero | <= 5 | 0 | 0 | 0 | us | schematic |
 | Current of bias, comparators, error amplifier and detector, 14 MHz, 0.5 mA | <= 450 | 294.2 | 294.2 to 357.5 | 357.5 | uA | schematic |
@@ -102,17 +102,25 @@ Run: the sign-off run in .ci/run on a clean clone of 7c92602, 2026-12-22 00:03-0
 | Largest switch gate drive (w - g) with the comparator's bias input open, on the 100 mV/ns triode and 20 mV/ns saturated ramps: the switch stays off | <= 0.2 | 0.01893 | 0.01893 | 1.369 | V | schematic |
 | Power stage's mean output current at the bottom of vcl, VOUT held at 3.3 V (R19) | <= 0.2 | -0.5493 | -0.5493 to -0.1884 | -0.1884 | mA | schematic |
 | Power stage's mean output current at the top of vcl, VOUT held at 3.3 V (R19) | >= 25 | 29.77 | 29.77 to 48.61 | 48.61 | mA | schematic |
-| Hand-over at 5.0 V: largest switch current of the climb over the regulated peak (R16, R22) | <= 2 | | | | x | not measured in this run |
-| Hand-over at 5.0 V: highest output after act rises, inside the regulation window (R22) | <= 3.399 | | | | V | not measured in this run |
+| Hand-over at 5.0 V: largest switch current of the climb over the regulated peak (R16, R22), at 10 mA | <= 2 | | | | x | not measured in this run |
+| Hand-over at 5.0 V: highest output after act rises, inside the regulation window (R22), at 10 mA | <= 3.399 | | | | V | not measured in this run |
 | Start from zero stored energy on transistors at 3.8 V, 10 mA: time to 3.2 V (1000: not by 40 us) | <= 40 | 15.81 | 16.66 to 31.38 | 35.56 | us | schematic |
-| Start from zero stored energy on transistors: mode changes after act first rises, until 3.2 V | <= 0 | 0 | 0 | 0 | toggles | schematic |
+| Start from zero stored energy on transistors: mode changes after act first rises, until 3.2 V, at 10 mA | <= 0 | 0 | 0 | 0 | toggles | schematic |
 | Model: turn-off advance at code 15 from the extracted offset and advance per code (R15) | >= 150 | 164.1 | 174.6 | 184.3 | mV | model |
 <!-- end of characteristics -->
+
+Failing outside the load and corners of the trim and reverse-charge rows: at 0.5 mA (3.8 V, 14 MHz) both codes
+rest on their upper end stop and the reverse charge is above 5 % at tt, ss and ff, and at ff -40 C (3.8 V, 14 MHz,
+20 mA) both codes settle at 0 with the reverse charge above 5 %. Both are open (signoff/pending: trim_range,
+reverse_charge).
 
 ## Curves
 
 The model's efficiency against load and amplitude, and its charge per cycle against a held code, at 14 and 6 MHz
-(tools/model_plots.py on the model's sweep tables; the inputs of each figure are named in doc/model.md):
+(tools/model_plots.py on the model's sweep tables; the inputs of each figure are named in doc/model.md). The
+curves are the model's. Its agreement with the transistors is shown at 14 MHz, 20 mA and 3.8 V only. At 14 MHz,
+5.0 V and 20 mA the whole circuit reads 64.5 % at tt in the sign-off run named above, where the model reads 69 %,
+because the model leaves out the switch's collapse in current limit.
 
 ![Efficiency against load](figures/model_eff_load.png)
 
